@@ -1,0 +1,63 @@
+function: transducer gain of a 4 GHz tone through the whole amplifier
+
+.include spice/coil.spice
+.include spice/wire_loads.spice
+.include spice/lna_core.spice
+.include spice/penrix_lna.spice
+
+.options reltol=1e-5
+
+* supply and reference
+vsupply supply 0 dc {vdd}
+rfeed supply feed 0.5
+lfeed feed vdd 1n
+iref vdd iref dc 100u
+rref vdd iref 1meg
+
+* -30 dBm available from the 50 ohm port
+.param pin_dbm=-30
+vtone tone 0 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))} 4g)
+rsource tone rfin 50
+rload rfout 0 50
+
+xdut rfin rfout iref vdd 0 penrix_lna
+
+.control
+set num_threads=1
+
+* operating point guard
+op
+let supply_pin = v(vdd)
+let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
+let ota_headroom_mv = 1000*min(v(xdut.xcore.xservo.ota), supply_pin - v(xdut.xcore.xservo.ota))
+echo "drain_offset_mv = $&drain_offset_mv"
+echo "ota_headroom_mv = $&ota_headroom_mv"
+
+if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+  * 20 ns of settling, then 40 whole periods of the tone
+  save v(rfout) v(tone)
+  tran 1p 30n 20n 2p
+  linearize v(rfout) v(tone)
+
+  * projection on the tone over whole periods
+  * both ends of the grid are kept by linearize, so the first sample is dropped
+  let count = length(time)
+  let window = time[1,count-1]
+  let output = v(rfout)[1,count-1]
+  let source = v(tone)[1,count-1]
+  let in_phase = 2*mean(output*cos(2*pi*4e9*window))
+  let quadrature = 2*mean(output*sin(2*pi*4e9*window))
+  let pout_dbm = 10*log10((in_phase*in_phase + quadrature*quadrature)/(2*50)/1e-3)
+  let emf_in_phase = 2*mean(source*cos(2*pi*4e9*window))
+  let emf_quadrature = 2*mean(source*sin(2*pi*4e9*window))
+  let pavail_dbm = 10*log10((emf_in_phase*emf_in_phase + emf_quadrature*emf_quadrature)/(8*50)/1e-3)
+  let gain_db = pout_dbm - pavail_dbm
+  echo "pavail_dbm = $&pavail_dbm"
+  echo "pout_dbm = $&pout_dbm"
+  echo "gain_db = $&gain_db"
+else
+  echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
+end
+.endc
+
+.end

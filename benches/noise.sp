@@ -1,0 +1,54 @@
+noise: noise figure of the whole amplifier at 4 GHz
+
+.include spice/coil.spice
+.include spice/wire_loads.spice
+.include spice/lna_core.spice
+.include spice/penrix_lna.spice
+
+* supply and reference
+vsupply supply 0 dc {vdd}
+rfeed supply feed 0.5
+lfeed feed vdd 1n
+iref vdd iref dc 100u
+rref vdd iref 1meg
+
+* source and load are silent; the source's 290 K noise is added in the formula,
+* because the circuit itself runs at the corner's temperature
+vsource emf 0 dc 0 ac 1
+rsource emf rfin 50 noisy=0
+rload rfout 0 50 noisy=0
+
+xdut rfin rfout iref vdd 0 penrix_lna
+
+.control
+set num_threads=1
+
+* operating point guard
+op
+let supply_pin = v(vdd)
+let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
+let ota_headroom_mv = 1000*min(v(xdut.xcore.xservo.ota), supply_pin - v(xdut.xcore.xservo.ota))
+echo "drain_offset_mv = $&drain_offset_mv"
+echo "ota_headroom_mv = $&ota_headroom_mv"
+
+if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+  noise v(rfout) vsource lin 1 4e9 4e9 1
+  setplot noise1
+  let gain_squared = (onoise_spectrum/inoise_spectrum)^2
+  let source_noise = 4*1.380649e-23*290*50*gain_squared
+  let nf_db = 10*log10(1 + onoise_spectrum^2/source_noise)
+
+  * the damping resistor across ld must show up as a noise source
+  let rppd_share_pct = 100*onoise_n.xdut.xout.xrd.nr1^2/onoise_spectrum^2
+  echo "rppd_share_pct = $&rppd_share_pct"
+  if rppd_share_pct > 0
+    echo "nf_db = $&nf_db"
+  else
+    echo "rppd silent: rd makes no noise, so nf_db is not printed"
+  end
+else
+  echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
+end
+.endc
+
+.end

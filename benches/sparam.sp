@@ -1,0 +1,74 @@
+sparam: s-parameters and rollett stability of the whole amplifier
+
+.include spice/coil.spice
+.include spice/wire_loads.spice
+.include spice/lna_core.spice
+.include spice/penrix_lna.spice
+
+* supply and reference
+vsupply supply 0 dc {vdd}
+rfeed supply feed 0.5
+lfeed feed vdd 1n
+iref vdd iref dc 100u
+rref vdd iref 1meg
+
+* 50 ohm ports, both at 0 V dc
+vport1 rfin 0 dc 0 portnum 1 z0=50
+vport2 rfout 0 dc 0 portnum 2 z0=50
+
+xdut rfin rfout iref vdd 0 penrix_lna
+
+.control
+set num_threads=1
+
+* operating point guard
+op
+let supply_pin = v(vdd)
+let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
+let ota_headroom_mv = 1000*min(v(xdut.xcore.xservo.ota), supply_pin - v(xdut.xcore.xservo.ota))
+echo "drain_offset_mv = $&drain_offset_mv"
+echo "ota_headroom_mv = $&ota_headroom_mv"
+
+if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+  * band, 25 MHz steps
+  sp lin 71 3.1e9 4.85e9
+  let s21_min_db = vecmin(db(s_2_1))
+  let s21_max_db = vecmax(db(s_2_1))
+  let s11_max_db = vecmax(db(s_1_1))
+  let s22_max_db = vecmax(db(s_2_2))
+
+  * stability, 100 MHz steps to 20 GHz and 10 MHz steps below the band
+  sp lin 200 0.1e9 20e9
+  let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+  let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+  let k_wide = vecmin(rollett)
+  let k_wide_ghz = vecmax((rollett eq k_wide)*real(frequency))/1e9
+  let delta_wide = vecmax(mag(delta))
+
+  sp lin 251 0.5e9 3e9
+  let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+  let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+  let k_min = vecmin(rollett)
+  let k_min_ghz = vecmax((rollett eq k_min)*real(frequency))/1e9
+  let delta_max = vecmax(mag(delta))
+  if sp2.k_wide < k_min
+    let k_min = sp2.k_wide
+    let k_min_ghz = sp2.k_wide_ghz
+  end
+  if sp2.delta_wide > delta_max
+    let delta_max = sp2.delta_wide
+  end
+
+  echo "s21_min_db = $&sp1.s21_min_db"
+  echo "s21_max_db = $&sp1.s21_max_db"
+  echo "s11_max_db = $&sp1.s11_max_db"
+  echo "s22_max_db = $&sp1.s22_max_db"
+  echo "k_min = $&k_min"
+  echo "k_min_ghz = $&k_min_ghz"
+  echo "delta_max = $&delta_max"
+else
+  echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
+end
+.endc
+
+.end

@@ -1,0 +1,70 @@
+twotone: intermodulation of the whole amplifier, tones at 3.9 and 4.1 GHz
+
+.include spice/coil.spice
+.include spice/wire_loads.spice
+.include spice/lna_core.spice
+.include spice/penrix_lna.spice
+
+.options reltol=1e-5
+
+* supply and reference
+vsupply supply 0 dc {vdd}
+rfeed supply feed 0.5
+lfeed feed vdd 1n
+iref vdd iref dc 100u
+rref vdd iref 1meg
+
+* two tones in series behind the 50 ohm port, amplitudes set in the control block
+vtone_low tone_low 0 dc 0 sin(0 0 3.9g)
+vtone_high tone_high tone_low dc 0 sin(0 0 4.1g)
+rsource tone_high rfin 50
+rload rfout 0 50
+
+xdut rfin rfout iref vdd 0 penrix_lna
+
+.control
+set num_threads=1
+
+* operating point guard
+op
+let supply_pin = v(vdd)
+let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
+let ota_headroom_mv = 1000*min(v(xdut.xcore.xservo.ota), supply_pin - v(xdut.xcore.xservo.ota))
+echo "drain_offset_mv = $&drain_offset_mv"
+echo "ota_headroom_mv = $&ota_headroom_mv"
+
+if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+  * tones and record window
+  * two common periods of 10 ns are dropped for the ringing of both matching
+  * networks, and the next four are recorded
+  set f_low = 3.9e9
+  set f_high = 4.1e9
+  set settle = 20n
+  set stop = 60n
+  echo "tones $f_low $f_high" > twotone_levels.txt
+  echo "periods 4" >> twotone_levels.txt
+
+  save v(rfout) v(xdut.out)
+  foreach level 30 36
+    let pin_dbm = -$level
+    let emf = sqrt(8*50*1e-3*10^(pin_dbm/10))
+    alter @vtone_low[sin] = [ 0 $&emf $f_low ]
+    alter @vtone_high[sin] = [ 0 $&emf $f_high ]
+
+    * linearize interpolates linearly, and at 2 ps steps that error
+    * already shows in the IM3 of the lower level
+    tran 1p $stop $settle 1p
+    let drain_swing_mv = 500*(vecmax(v(xdut.out)) - vecmin(v(xdut.out)))
+    echo "drain_swing_m{$level}_mv = $&drain_swing_mv"
+
+    * fixed 1 ps grid, so every 10 ns period holds exactly 10000 samples
+    linearize v(rfout)
+    wrdata twotone_m{$level}.txt v(rfout)
+    echo "record -$level twotone_m{$level}.txt" >> twotone_levels.txt
+  end
+else
+  echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
+end
+.endc
+
+.end
