@@ -3,7 +3,6 @@ core_dc: per-device derivatives of the rf pair at its closed-loop operating poin
 * the core copy (b) has both gates, the drain and sn held by sources, so each
 * device is swept alone: mn read at sn, mp read at its own vdd feed
 
-.include spice/coil.spice
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 

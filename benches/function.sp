@@ -1,13 +1,13 @@
 function: transducer gain of a 4 GHz tone through the whole amplifier
 
-.include spice/coil.spice
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 .include spice/penrix_lna.spice
 
 .options reltol=1e-5
 
-* supply and reference
+* supply and reference, held at their final values because the transient
+* starts from the operating point
 vsupply supply 0 dc {vdd}
 rfeed supply feed 0.5
 lfeed feed vdd 1n

@@ -1,6 +1,5 @@
 noise: noise figure of the whole amplifier at 4 GHz
 
-.include spice/coil.spice
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 .include spice/penrix_lna.spice

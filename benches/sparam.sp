@@ -1,6 +1,5 @@
 sparam: s-parameters and rollett stability of the whole amplifier
 
-.include spice/coil.spice
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 .include spice/penrix_lna.spice

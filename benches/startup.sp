@@ -1,5 +1,4 @@
 penrix start-up from a supply ramp
-.include spice/coil.spice
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 .include spice/penrix_lna.spice

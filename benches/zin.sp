@@ -1,6 +1,5 @@
 zin: gate impedance of the core and gate voltage gain of the whole amplifier
 
-.include spice/coil.spice
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 .include spice/penrix_lna.spice

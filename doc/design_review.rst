@@ -165,3 +165,14 @@ against the design as built.
        tones' greatest common divisor (10 ns here).
      - Unit tests of the extractor. The model and agreement commands,
        still to come, will use the same extractor.
+   * - R2.4
+     - The plan's output network (Ld with a bypass, Cout, L2) leaves the
+       core's Rollett K below 1 in band, because the pair's feedback
+       capacitance of about 130 fF limits the stable gain to about 13 dB.
+     - serious
+     - An rppd of about 570 ohm across Ld damps the drain. S21 falls from
+       the planned 11 dB to about 9 dB at tt, which leaves thin margin on
+       the 8 dB row at ss and sf.
+     - sparam prints k_min and delta_max with dense points from 0.5 to
+       3 GHz, at every corner in CI, and noise checks that the damping
+       resistor makes noise.

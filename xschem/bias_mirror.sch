@@ -14,7 +14,7 @@ T {mrep is one 2/0.13 finger of mn, so mn carries 40 times its current at the sa
 T {mrep gets 150 uA, not 125, because mn sits at vds = vdd/2 while mrep sits at its own vgs.} 0 -360 0 0 0.25 0.25 {}
 T {mp1 and mp2 are wide, so mp2 stays saturated above mrep at 1.08 V and -40 C.} 0 -330 0 0 0.25 0.25 {}
 T {cbias 2 pF shunts the noise of mrep and the pmos mirror.} 0 -300 0 0 0.25 0.25 {}
-T {rfeed (330k) puts the corners of the cc path a decade under the servo crossover.} 0 -270 0 0 0.25 0.25 {}
+T {rfeed (220k) puts the corners of the cc path a decade under the servo crossover.} 0 -270 0 0 0.25 0.25 {}
 T {rfeed is split so that only the short piece hangs its substrate capacitance on gn.} 0 -240 0 0 0.25 0.25 {}
 T {mpb (25 fingers of 4/2) makes pbias, and the ota tail takes 1/25 of its 25 uA.} 0 -210 0 0 0.25 0.25 {}
 T {rppd bodies are tied to vss, because sub! would be a floating local net of the subcircuit.} 0 -180 0 0 0.25 0.25 {}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1000 70 0 0 {name=l29 lab=bias}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=Rfeed1
 w=0.5e-6
-l=583.6e-6
+l=369.5e-6
 model=rppd
 body=vss
 spiceprefix=X

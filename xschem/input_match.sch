@@ -7,7 +7,7 @@ E {}
 T {lin 1.85 nH and cin 0.96 pF resonate at 3.8 GHz and hold rfin at 0 V dc} 0 -220 0 0 0.25 0.25 {}
 T {cdc 8 pF is about 25 times the gate capacitance, so it adds little reactance in band} 0 -190 0 0 0.25 0.25 {}
 T {l1 3.2 nH tunes out the gate reactance, which is mostly miller capacitance of both cgd} 0 -160 0 0 0.25 0.25 {}
-T {ls 0.75 nH degenerates mn; it also sets the vgs ratio of mn to mp for the g2 balance} 0 -130 0 0 0.25 0.25 {}
+T {ls 0.75 nH degenerates mn and sets the ratio of its vgs to that of mp, which the g2 balance needs} 0 -130 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=rfin}
 C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} 0 -60 0 0 {name=p3 lab=sn}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ld 4.7 nH with cbyp 1 pF is a series resonator at 2.3 GHz, inductive in band, and no dc path for the drain} 0 -190 0 0 0.25 0.25 {}
-T {rd 570 ohm across ld lowers the drain load for stability, because the pair alone has k near 0.5 in band} 0 -160 0 0 0.25 0.25 {}
+T {rd 570 ohm across ld loads the drain on purpose, because the pair with ls alone is not unconditionally stable in band} 0 -160 0 0 0.25 0.25 {}
 T {cout 1.13 pF and l2 2.25 nH match the drain to 50 ohm with a gain that rises across the band} 0 -130 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=out}
 C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=rfout}

@@ -7,7 +7,7 @@ E {}
 T {mn 80/0.13 in 40 fingers: about 34 mS at 5 mA, gate fed from both ends} 0 -260 0 0 0.25 0.25 {}
 T {mp 160/0.13 in 80 fingers: vsg near 0.7 V at 5 mA, width sets the g2 balance} 0 -230 0 0 0.25 0.25 {}
 T {cc 2 pF: passes rf to mp, with the gn feed it sets the servo's second path} 0 -200 0 0 0.25 0.25 {}
-T {cp 0.1 pF across mn: more would lower the gate gain, and s21 is already held down by k at ff} 0 -170 0 0 0.25 0.25 {}
+T {cp 0.1 pF across mn: a larger cp lowers the gate gain, which s21 cannot spare while k at ff caps the drain load} 0 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mn l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=gn}
