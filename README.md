@@ -28,7 +28,48 @@ drives Mp's gate and holds the shared drain at vdd/2. The topology follows
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/penrix.toml` on the
+schematic, with estimated wire loads and no extraction. The core is not
+drawn yet, and the model is not built, so the model's IIP3 rows are still
+open. "Worst" is the worst of the five corners (tt, ss, ff, sf, fs).
+
+| row | limit | tt | worst (corner) | bench |
+|---|---|---|---|---|
+| S21, 3.1 to 4.85 GHz | at least 8 dB | 8.77 dB | 8.30 dB (ss) | sparam |
+| S11, 3.1 to 4.85 GHz | at most -7 dB | -10.34 dB | -8.76 dB (ss) | sparam |
+| NF at 4 GHz | at most 5.0 dB | 2.34 dB | 2.84 dB (ss) | noise |
+| Rollett K, 0.1 to 20 GHz | above 1 | 1.064 | 1.059 (ff) | sparam |
+| \|delta\|, 0.1 to 20 GHz | below 1 | 0.661 | 0.661 (sf) | sparam |
+| supply power, iref included | at most 10 mW at tt | 6.90 mW | | startup |
+| transducer gain of a 4 GHz tone | at least 8 dB | 9.47 dB | 8.88 dB (ss) | function |
+| servo phase margin | at least 45 deg | 80.5 deg | 76.9 deg (ff) | servo_loop |
+| servo gain margin | at least 10 dB | 24.8 dB | 22.2 dB (ff) | servo_loop |
+| start-up to within 2% of vdd/2 | at most 20 us | 6.36 us | 9.67 us (ss) | startup |
+| IIP3 on the model | at least -7 dBm | not built | | model |
+| IIP3 on the model, 20 mismatch runs | at least -6 dBm at tt | not built | | model |
+| model against transistors | within 2 dB at tt | not built | | agreement |
+| IIP3 of the transistor two-tone (stretch) | at least 0 dBm at tt | +4.08 dBm | +2.76 dBm (ss) | twotone |
+| NF at 4 GHz (stretch) | at most 3.5 dB at tt | 2.34 dB | | noise |
+
+The project's own rows hold the plan's budgets and the review's covering
+runs. They run at every corner in CI.
+
+| row | bound | tt | worst (corner) | bench |
+|---|---|---|---|---|
+| lowest real part of Z(gn), 1 to 6 GHz | at least 0 ohm | 16.7 ohm | 16.1 ohm (sf) | zin |
+| vdd impedance in band | at most 1.5 ohm | 1.17 ohm | 1.24 ohm (ss) | supply |
+| vdd impedance peak, 0.1 to 20 GHz | at most 10 ohm | 4.84 ohm | 5.00 ohm (sf) | supply |
+| servo crossover | 0.5 to 2 MHz | 0.90 MHz | 0.60 MHz (ss) | servo_loop |
+| non-dominant poles over crossover | at least 6 | 14.5 | 10.5 (ff) | servo_loop |
+| OTA DC gain | at least 34 dB | 36.5 dB | 35.7 dB (sf) | startup |
+| OTA output above its low limit | at least 100 mV at fs and ff | | 158 mV (fs) | startup |
+| OTA output below its high limit | at least 100 mV at fs and ff | | 148 mV (ff) | startup |
+| IM3 slope, -36 to -30 dBm | 2.7 to 3.3 | 3.007 | 3.004 (ss) | twotone |
+| net difference-frequency g2 against Mn's (stretch) | at most -10 dB | -17.8 dB | -15.0 dB (fs) | core_dc |
+
+The gate voltage gain x at 4 GHz (zin) is 0.79 at tt and 0.86 at ss, above
+the plan's 0.65 (see doc/design_notes.rst). The amplifier draws 5.8 mA
+from the supply at tt (core_dc), the reference included.
 
 ## Commands
 
