@@ -3,7 +3,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup netlist test signoff clean
+.PHONY: all setup netlist test signoff plots clean
 
 all: netlist
 
@@ -26,6 +26,9 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/penrix.toml
+
+plots: build/.setup
+	PYTHONPATH=. python3 scripts/plot_sparam.py build/signoff/penrix/spec/sparam doc/plots/sparam.png
 
 clean:
 	rm -rf build

@@ -43,6 +43,11 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   let k_wide = vecmin(rollett)
   let k_wide_ghz = vecmax((rollett eq k_wide)*real(frequency))/1e9
   let delta_wide = vecmax(mag(delta))
+  let s21_db = db(s_2_1)
+  let s11_db = db(s_1_1)
+  let s22_db = db(s_2_2)
+  set wr_singlescale
+  wrdata sparam_wide.txt s21_db s11_db s22_db rollett
 
   sp lin 251 0.5e9 3e9
   let delta = s_1_1*s_2_2 - s_1_2*s_2_1
