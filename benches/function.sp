@@ -39,22 +39,10 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   tran 1p 30n 20n 2p
   linearize v(rfout) v(tone)
 
-  * projection on the tone over whole periods
-  * both ends of the grid are kept by linearize, so the first sample is dropped
-  let count = length(time)
-  let window = time[1,count-1]
-  let output = v(rfout)[1,count-1]
-  let source = v(tone)[1,count-1]
-  let in_phase = 2*mean(output*cos(2*pi*4e9*window))
-  let quadrature = 2*mean(output*sin(2*pi*4e9*window))
-  let pout_dbm = 10*log10((in_phase*in_phase + quadrature*quadrature)/(2*50)/1e-3)
-  let emf_in_phase = 2*mean(source*cos(2*pi*4e9*window))
-  let emf_quadrature = 2*mean(source*sin(2*pi*4e9*window))
-  let pavail_dbm = 10*log10((emf_in_phase*emf_in_phase + emf_quadrature*emf_quadrature)/(8*50)/1e-3)
-  let gain_db = pout_dbm - pavail_dbm
-  echo "pavail_dbm = $&pavail_dbm"
-  echo "pout_dbm = $&pout_dbm"
-  echo "gain_db = $&gain_db"
+  wrdata function_rfout.txt v(rfout)
+  wrdata function_emf.txt v(tone)
+  echo "tone 4e9" > function_setup.txt
+  echo "periods 40" >> function_setup.txt
 else
   echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
 end

@@ -93,9 +93,12 @@ Core and measurement
 Gate phasing in core_dc
   The net difference-frequency g2 was first weighted with the gate ratios
   at 200 MHz, where the gp feed and the compensation capacitor load gp and
-  alpha_p is only 0.66. The difference product is made from the tones, so
-  each device's g2 is weighted by its gate ratio squared at 4 GHz. The
-  cancellation reads -17.8 dB at tt instead of +2.6 dB.
+  alpha_p is only 0.66, which gives -3.8 dB. The difference product is made
+  from the tones, so each device's g2 is weighted by its gate ratio squared
+  at 4 GHz, and the cancellation reads -17.8 dB at tt. The first run also
+  read Mn's current with the wrong sign at the sn source, so its g2 came out
+  negative. Mn's current is the current of the sn source, Mp's the negated
+  current of its supply.
 
 Coil symbol
   The coil symbol was first of type subcircuit, so xschem emitted an empty

@@ -109,7 +109,7 @@ for example `signoff sim signoff/penrix.toml sparam --corner tt`.
 | xschem/ | leaf cells: input_match, rf_pair, bias_mirror, servo, decap, output_match, and the coil symbol |
 | spice/ | levels above the leaves (lna_core, penrix_lna), the coil model and the estimated wire loads |
 | benches/ | ngspice decks, one per bench |
-| penrix/ | measurement code run by the benches' post scripts (IIP3 extractor, core coefficient fit) |
+| penrix/ | measurement code run by the benches' post scripts (IIP3 extractor, single-tone gain, core coefficient fit) |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes and the review table |
