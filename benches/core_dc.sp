@@ -1,61 +1,71 @@
 core_dc: per-device derivatives of the rf pair at its closed-loop operating point
-* the amplifier (a) finds the operating point and the gate phasing at 200 mhz;
-* the core copy (b) has both gates, the drain and sn held by sources, so each
-* device is swept alone: mn read at sn, mp read at its own vdd feed
 
 .include spice/wire_loads.spice
 .include spice/lna_core.spice
 
-* (a) whole amplifier, flattened one level so gp is reachable
-vsupa supa 0 dc {vdd}
-rfeeda supa feeda 0.5
-lfeeda feeda vdda 1n
-irefa vdda irefa dc 100u
-rirefa vdda irefa 1meg
-vsrc src 0 dc 0 ac 1
-rsrc src rfin 50
-xin rfin gn sn 0 input_match
-xcore gn sn gp out irefa vdda 0 lna_core
+* the supply sits straight on vdd so that mp's source stays put in its sweep
+vsupply vdd 0 dc {vdd}
+iref vdd iref dc 100u
+rref vdd iref 1meg
+
+* whole amplifier, flattened one level so that gp and sn are reachable
+vsource emf 0 dc 0 ac 1
+rsource emf rfin 50
+xin rfin gn coil_sn 0 input_match
+vmeter sn coil_sn dc 0
+xcore gn sn gp out iref vdd 0 lna_core
 xout out rfout 0 output_match
 rload rfout 0 50
 
-* (b) core alone, nodes held
-vsupb vddb 0 dc {vdd}
-irefb vddb irefb dc 100u
-rirefb vddb irefb 1meg
-vgn gnb 0 dc 0.7
-vgp gpb 0 dc 0.5
-vout outb 0 dc 0.6
-vsn snb 0 dc 0
-xcoreb gnb snb gpb outb irefb vddb 0 lna_core
+* holds on the same instance, open for the closed loop and shut for the sweeps,
+* so that the sweeps see the devices and the mismatch of the operating point
+vgn_hold gn_set 0 dc 0
+rgn_hold gn_set gn 1e12
+vgp_hold gp_set 0 dc 0
+rgp_hold gp_set gp 1e12
+vout_hold out_set 0 dc 0
+rout_hold out_set out 1e12
+vsn_hold sn_set 0 dc 0
+rsn_hold sn_set sn 1e12
 
 .control
 set num_threads=1
 set wr_singlescale
+
+* operating point guard
 op
-let vsup = v(vdda)
+let vsup = v(vdd)
 let drain_offset_mv = 1000*(v(out) - vsup/2)
 let ota_headroom_mv = 1000*min(v(xcore.xservo.ota), vsup - v(xcore.xservo.ota))
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
+
 if abs(drain_offset_mv) < 30*vsup & ota_headroom_mv > 50
-  let supply_ma = -1000*@vsupa[i]
+  * mn's current leaves through ls, and mp's is the supply current less the
+  * other branches; the drain divider's few uA stay in mp's figure
+  let mn_closed = i(vmeter)
+  let supply_closed = -i(vsupply)
+  let other = supply_closed - mn_closed
+  let core_ma = 1000*mn_closed
   echo "op_gn_v = $&v(gn)"
   echo "op_gp_v = $&v(gp)"
   echo "op_out_v = $&v(out)"
-  echo "op_current_ma = $&supply_ma"
+  echo "op_supply_ma = $&supply_closed"
+  echo "core_ma = $&core_ma"
+
+  * mirror ratio of the bias: mn 64.8/0.13 over mrep 1.6/0.13, times mleg over mref (1.5)
+  let ratio_error_pct = 100*(mn_closed/(100e-6*1.5*64.8/1.6) - 1)
+  let replica_pct = 100*150e-6/mn_closed
+  echo "core_ratio_error_pct = $&ratio_error_pct"
+  echo "replica_share_pct = $&replica_pct"
 
   * held values as variables, because every analysis opens a new plot
   set gn0 = $&v(gn)
   set gp0 = $&v(gp)
   set out0 = $&v(out)
   set sn0 = $&v(sn)
-  set vdd0 = $&v(vdda)
-  alter vsupb dc = $vdd0
-  alter vsn dc = $sn0
-  alter vgn dc = $gn0
-  alter vgp dc = $gp0
-  alter vout dc = $out0
+  set other0 = $&other
+  set mp0 = $&mn_closed
 
   * difference-frequency products weight each g2 by |alpha|^2 at the tones
   ac lin 1 4g 4g
@@ -70,34 +80,39 @@ if abs(drain_offset_mv) < 30*vsup & ota_headroom_mv > 50
   echo "alpha_n $&alpha_n_mag" > alphas.txt
   echo "alpha_p $&alpha_p_mag" >> alphas.txt
 
+  * shut the holds at the operating point
+  alter vgn_hold dc = $gn0
+  alter vgp_hold dc = $gp0
+  alter vout_hold dc = $out0
+  alter vsn_hold dc = $sn0
+  alter rgn_hold = 1e-3
+  alter rgp_hold = 1e-3
+  alter rout_hold = 1e-3
+  alter rsn_hold = 1e-3
+  op
+  let mp_held = -i(vsupply) - $other0
+  echo "mp $mp0 $&mp_held" > currents.txt
+
   let gate_lo = $gn0 - 0.1
   let gate_hi = $gn0 + 0.1
   let drain_lo = $out0 - 0.1
   let drain_hi = $out0 + 0.1
-  set gate_lo = $&gate_lo
-  set gate_hi = $&gate_hi
   set drain_lo = $&drain_lo
   set drain_hi = $&drain_hi
-  dc vgn $gate_lo $gate_hi 0.005 vout $drain_lo $drain_hi 0.05
-  let vg = v(gnb)
-  let vd = v(outb)
-  let id = i(vsn)
+  dc vgn_hold $&gate_lo $&gate_hi 0.005 vout_hold $drain_lo $drain_hi 0.05
+  let vg = v(gn)
+  let vd = v(out)
+  let id = i(vmeter) + i(vsn_hold)
   wrdata mn_sweep.txt vg vd id
   echo "mn $gn0 $out0" > centres.txt
 
-  alter vgn dc = $gn0
+  alter vgn_hold dc = $gn0
   let gate_lo = $gp0 - 0.1
   let gate_hi = $gp0 + 0.1
-  let drain_lo = $out0 - 0.1
-  let drain_hi = $out0 + 0.1
-  set gate_lo = $&gate_lo
-  set gate_hi = $&gate_hi
-  set drain_lo = $&drain_lo
-  set drain_hi = $&drain_hi
-  dc vgp $gate_lo $gate_hi 0.005 vout $drain_lo $drain_hi 0.05
-  let vg = v(gpb)
-  let vd = v(outb)
-  let id = -i(vsupb)
+  dc vgp_hold $&gate_lo $&gate_hi 0.005 vout_hold $drain_lo $drain_hi 0.05
+  let vg = v(gp)
+  let vd = v(out)
+  let id = -i(vsupply) - $other0
   wrdata mp_sweep.txt vg vd id
   echo "mp $gp0 $out0" >> centres.txt
 else

@@ -16,6 +16,7 @@ from penrix.records import read_columns, RecordError
 
 GATE_ORDER = 5
 DRAIN_ORDER = 3
+HELD_TOLERANCE = 0.005
 
 
 def fit_device(gate, drain, current, gate0, drain0, pmos=False):
@@ -32,6 +33,8 @@ def fit_device(gate, drain, current, gate0, drain0, pmos=False):
              if p + q <= GATE_ORDER]
     if len(np.unique(np.round(w, 9))) < DRAIN_ORDER + 1:
         raise RecordError("drain sweep has too few points")
+    if len(np.unique(np.round(u, 9))) < GATE_ORDER + 1:
+        raise RecordError("gate sweep has too few distinct values")
     matrix = np.column_stack([u ** p * w ** q for p, q in terms])
     coeffs, *_ = np.linalg.lstsq(matrix, current, rcond=None)
     table = dict(zip(terms, coeffs))
@@ -70,7 +73,25 @@ def _read_pairs(path):
     return values
 
 
+def held_current(folder):
+    """Mp's current in the closed loop and with every node held, in amperes."""
+    currents = _read_pairs(os.path.join(folder, "currents.txt"))
+    if "mp" not in currents or len(currents["mp"]) != 2:
+        raise RecordError("currents.txt has no mp line with two currents")
+    closed, held = currents["mp"]
+    if not closed > 0:
+        raise RecordError(f"mp carries no current in the closed loop ({closed!r} A)")
+    error = held / closed - 1
+    if abs(error) > HELD_TOLERANCE:
+        raise RecordError(
+            f"held sweep carries {1e3 * held:.4g} mA in mp against {1e3 * closed:.4g} mA"
+            f" in the closed loop ({100 * error:+.3g}%), so it sees other devices"
+        )
+    return closed, held, error
+
+
 def main(folder):
+    closed, held, error = held_current(folder)
     centres = _read_pairs(os.path.join(folder, "centres.txt"))
     alphas = _read_pairs(os.path.join(folder, "alphas.txt"))
     for key in ("mn", "mp"):
@@ -94,6 +115,9 @@ def main(folder):
         print(f"{key}_g3_ms_per_v2 = {1e3 * coeff['g3']:.4g}")
         print(f"{key}_gds_ms = {1e3 * coeff['gds']:.4g}")
     print(f"net_g2_diff_ms_per_v = {1e3 * net:.4g}")
+    print(f"mp_closed_ma = {1e3 * closed:.5g}")
+    print(f"mp_held_ma = {1e3 * held:.5g}")
+    print(f"mp_held_error_pct = {100 * error:.3g}")
     single = abs(result["mn"]["g2"]) * alpha_n ** 2
     if single > 0 and net != 0:
         print(f"g2_cancellation_db = {20 * math.log10(abs(net) / single):.4g}")

@@ -6,6 +6,8 @@ import numpy as np
 from penrix.records import RecordError, read_columns
 
 LOAD_OHMS = 50.0
+SETTLED_DB = 0.1
+FLOOR_MARGIN_DB = 20.0
 
 
 @dataclass(frozen=True)
@@ -97,18 +99,62 @@ def line(times, values, frequency):
     return 2.0 / len(values) * np.sum(values * np.exp(-1j * phase))
 
 
+def require_two_periods(periods):
+    if periods < 2:
+        raise RecordError(
+            f"periods={periods}, but the settling check compares the first and last of at"
+            " least two periods"
+        )
+
+
+def check_settled(times, values, periods, frequencies):
+    samples = len(values) // periods
+    for frequency in frequencies:
+        first = abs(line(times[:samples], values[:samples], frequency))
+        last = abs(line(times[-samples:], values[-samples:], frequency))
+        if not (first > 0 and last > 0):
+            raise RecordError(f"tone at {frequency:.6g} Hz vanishes in part of the window")
+        drift = 20.0 * math.log10(last / first)
+        if abs(drift) > SETTLED_DB:
+            raise RecordError(
+                f"tone at {frequency:.6g} Hz moves {drift:+.3f} dB from the first period of the"
+                " window to the last; the record has not settled"
+            )
+
+
+def spectrum_floor(values, periods, low, high):
+    # the floor is the rms line over the multiples of the common frequency up
+    # to 3 f_high that carry no product of order five or less. Rounding in a
+    # periodic record lands only on such multiples, so the bins between them
+    # would set the floor far too low
+    spectrum = 2.0 / len(values) * np.abs(np.fft.rfft(values))
+    products = {
+        abs(m * low + n * high)
+        for m in range(-5, 6)
+        for n in range(-5, 6)
+        if abs(m) + abs(n) <= 5
+    }
+    top = min(3 * high, (len(spectrum) - 1) // periods)
+    bins = [k * periods for k in range(1, top + 1) if k not in products]
+    if len(bins) < 16:
+        raise RecordError(f"only {len(bins)} bins clear of the tones and products for the floor")
+    return float(np.sqrt(np.mean(spectrum[bins] ** 2)))
+
+
 def dbm(amplitude, resistance=LOAD_OHMS):
     return 10.0 * math.log10(abs(amplitude) ** 2 / (2.0 * resistance) / 1e-3)
 
 
-def two_tone(times, values, f1, f2, pin_dbm, periods=1, resistance=LOAD_OHMS):
+def two_tone(times, values, f1, f2, pin_dbm, periods=2, resistance=LOAD_OHMS):
     if f1 == f2:
         raise RecordError("the two tones are at the same frequency")
     f_low, f_high = sorted((f1, f2))
     im3_low = 2 * f_low - f_high
+    im3_high = 2 * f_high - f_low
     if im3_low <= 0:
         raise RecordError("lower IM3 product falls at or below DC")
 
+    require_two_periods(periods)
     period = common_period(f_low, f_high)
     times, values = window(times, values, period, periods)
     amplitudes = {
@@ -117,7 +163,7 @@ def two_tone(times, values, f1, f2, pin_dbm, periods=1, resistance=LOAD_OHMS):
             ("fund_low", f_low),
             ("fund_high", f_high),
             ("im3_low", im3_low),
-            ("im3_high", 2 * f_high - f_low),
+            ("im3_high", im3_high),
         )
     }
 
@@ -131,6 +177,19 @@ def two_tone(times, values, f1, f2, pin_dbm, periods=1, resistance=LOAD_OHMS):
     for name in ("im3_low", "im3_high"):
         if abs(amplitudes[name]) == 0:
             raise RecordError("an IM3 product is exactly zero; the record is not a two-tone output")
+
+    check_settled(times, values, periods, (f_low, f_high))
+
+    # a linear record still gives an intercept, taken from its rounding noise
+    floor = spectrum_floor(values, periods, round(f_low * period), round(f_high * period))
+    for name, frequency in (("im3_low", im3_low), ("im3_high", im3_high)):
+        if not abs(amplitudes[name]) >= 10 ** (FLOOR_MARGIN_DB / 20.0) * floor:
+            margin = 20.0 * math.log10(abs(amplitudes[name]) / floor)
+            raise RecordError(
+                f"IM3 product at {frequency:.6g} Hz stands {margin:.1f} dB over the spectrum"
+                f" floor, less than {FLOOR_MARGIN_DB:g} dB; the record shows no third-order"
+                " distortion to measure"
+            )
 
     powers = {name: dbm(amplitude, resistance) for name, amplitude in amplitudes.items()}
     return TwoTone(
@@ -146,7 +205,7 @@ def two_tone(times, values, f1, f2, pin_dbm, periods=1, resistance=LOAD_OHMS):
     )
 
 
-def extract(path, f1, f2, pin_dbm, periods=1, resistance=LOAD_OHMS):
+def extract(path, f1, f2, pin_dbm, periods=2, resistance=LOAD_OHMS):
     times, values = read_record(path)
     try:
         return two_tone(times, values, f1, f2, pin_dbm, periods, resistance)
@@ -166,9 +225,11 @@ def im3_slope(first, second):
     )
 
 
-def single_tone_dbm(times, values, frequency, periods=1, resistance=LOAD_OHMS):
+def single_tone_dbm(times, values, frequency, periods=2, resistance=LOAD_OHMS):
+    require_two_periods(periods)
     times, values = window(times, values, 1.0 / whole_hertz(frequency), periods)
     amplitude = line(times, values, frequency)
     if abs(amplitude) == 0:
         raise RecordError(f"record carries no tone at {frequency:.6g} Hz")
+    check_settled(times, values, periods, (frequency,))
     return dbm(amplitude, resistance)

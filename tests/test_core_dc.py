@@ -55,7 +55,51 @@ def test_missing_and_garbled_records_fail(tmp_path):
         read_columns(short, 4)
 
 
+def nmos_current(gate, drain):
+    u, w = gate - 0.72, drain - 0.6
+    return 5e-3 + 0.034 * u + 0.08 * u ** 2 - 0.15 * u ** 3 + 0.004 * w + 0.01 * u * w
+
+
+def scattered(count, seed=7):
+    generator = np.random.default_rng(seed)
+    gate = 0.72 + generator.uniform(-0.1, 0.1, count)
+    drain = 0.6 + generator.uniform(-0.1, 0.1, count)
+    return gate, drain
+
+
 def test_short_sweep_fails():
     gate = np.linspace(0.6, 0.8, 5)
-    with pytest.raises(RecordError):
+    with pytest.raises(RecordError, match="too short"):
         fit_device(gate, np.full(5, 0.6), gate, 0.7, 0.6)
+
+
+def test_sweep_length_limit():
+    # eighteen terms, so seventeen points are refused and eighteen solve exactly
+    gate, drain = scattered(17)
+    with pytest.raises(RecordError, match="too short"):
+        fit_device(gate, drain, nmos_current(gate, drain), 0.72, 0.6)
+    gate, drain = scattered(18)
+    coeff = fit_device(gate, drain, nmos_current(gate, drain), 0.72, 0.6)
+    assert coeff["g2"] == pytest.approx(0.08, rel=1e-6)
+    assert coeff["g3"] == pytest.approx(-0.15, rel=1e-6)
+
+
+@pytest.mark.parametrize("drain_values, passes", [(1, False), (3, False), (4, True)])
+def test_drain_values_needed(drain_values, passes):
+    gate, drain = np.meshgrid(np.linspace(0.62, 0.82, 41), np.linspace(0.5, 0.7, drain_values))
+    gate, drain = gate.ravel(), drain.ravel()
+    current = nmos_current(gate, drain)
+    if passes:
+        coeff = fit_device(gate, drain, current, 0.72, 0.6)
+        assert coeff["gds"] == pytest.approx(0.004, rel=1e-6)
+        assert coeff["g1d"] == pytest.approx(0.01, rel=1e-6)
+    else:
+        with pytest.raises(RecordError, match="drain sweep has too few points"):
+            fit_device(gate, drain, current, 0.72, 0.6)
+
+
+def test_gate_values_needed():
+    gate, drain = np.meshgrid(np.linspace(0.62, 0.82, 4), np.linspace(0.5, 0.7, 10))
+    gate, drain = gate.ravel(), drain.ravel()
+    with pytest.raises(RecordError):
+        fit_device(gate, drain, nmos_current(gate, drain), 0.72, 0.6)

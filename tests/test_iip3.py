@@ -25,11 +25,15 @@ def dbm_of_amplitude(amplitude):
     return 10 * math.log10(amplitude**2 / (2 * LOAD_OHMS) / 1e-3)
 
 
-def cubic_record(amplitude, a1=4.0, a3=-0.8, start=20e-9, stop=45e-9, extra=()):
+def cubic_record(
+    amplitude, a1=4.0, a3=-0.8, start=20e-9, stop=45e-9, extra=(), shortfall=0.0,
+    time_constant=20e-9,
+):
     # 25 ns holds two whole 10 ns periods but five 5 ns ones, so a window
     # taken on 5 ns would put every IM3 line between bins
     times = np.linspace(start, stop, round((stop - start) / STEP) + 1)
     tones = amplitude * (np.cos(2 * np.pi * F1 * times) + np.cos(2 * np.pi * F2 * times))
+    tones = tones * (1.0 - shortfall * np.exp(-(times - start) / time_constant))
     values = a1 * tones + a3 * tones**3
     for frequency, line_amplitude in extra:
         values = values + line_amplitude * np.cos(2 * np.pi * frequency * times)
@@ -188,6 +192,76 @@ def test_missing_tone():
         two_tone(times, values, F1, F2, -30, periods=2)
 
 
+def test_one_period_fails():
+    times, values = cubic_record(amplitude_below_intercept(25))
+    with pytest.raises(RecordError, match="at least two"):
+        two_tone(times, values, F1, F2, -30, periods=1)
+    with pytest.raises(RecordError, match="at least two"):
+        single_tone_dbm(times, values, F1, periods=1)
+
+
+@pytest.mark.parametrize("shortfall", [0.1, -0.1])
+def test_unsettled_record_fails(shortfall):
+    # the tones still move by about 0.2 dB between the two periods of the window
+    amplitude = amplitude_below_intercept(25)
+    times, values = cubic_record(amplitude, shortfall=shortfall)
+    with pytest.raises(RecordError, match="not settled"):
+        two_tone(times, values, F1, F2, dbm_of_amplitude(amplitude), periods=2)
+
+
+def test_nearly_settled_record_passes():
+    # a drift of 0.04 dB is inside the limit and leaves the intercept alone
+    amplitude = amplitude_below_intercept(25)
+    pin = dbm_of_amplitude(amplitude)
+    times, values = cubic_record(amplitude, shortfall=0.02)
+    result = two_tone(times, values, F1, F2, pin, periods=2)
+    assert result.iip3_dbm == pytest.approx(analytic_iip3_dbm(), abs=0.5)
+
+
+def test_unsettled_single_tone_fails():
+    times = np.linspace(10e-9, 12e-9, 2001)
+    tone = 0.1 * np.sin(2 * np.pi * 4e9 * times + 0.3)
+    with pytest.raises(RecordError, match="not settled"):
+        slow = 1 - 0.1 * np.exp(-(times - 8e-9) / 4e-9)
+        single_tone_dbm(times, tone * slow, 4e9, periods=8)
+    fast = 1 - 0.1 * np.exp(-(times - 8e-9) / 0.2e-9)
+    assert single_tone_dbm(times, tone * fast, 4e9, periods=8) == pytest.approx(-10.0, abs=0.001)
+
+
+def test_linear_record_fails(tmp_path):
+    amplitude = amplitude_below_intercept(25)
+    times, values = cubic_record(amplitude, a3=0.0)
+    with pytest.raises(RecordError, match="floor"):
+        two_tone(times, values, F1, F2, dbm_of_amplitude(amplitude), periods=2)
+    path = write_record(tmp_path / "record.txt", times, values)
+    with pytest.raises(RecordError, match="floor"):
+        extract(path, F1, F2, dbm_of_amplitude(amplitude), periods=2)
+
+
+def floor_lines(amplitude):
+    # one line on each multiple of 100 MHz up to 12.3 GHz that carries no
+    # product of order five or less, so the floor is this amplitude
+    products = {
+        abs(39 * m + 41 * n) for m in range(-5, 6) for n in range(-5, 6) if abs(m) + abs(n) <= 5
+    }
+    return [(k * 1e8, amplitude) for k in range(1, 124) if k not in products]
+
+
+@pytest.mark.parametrize("margin_db, passes", [(14.0, False), (26.0, True)])
+def test_floor_margin(margin_db, passes):
+    amplitude = amplitude_below_intercept(25)
+    pin = dbm_of_amplitude(amplitude)
+    im3 = 0.75 * 0.8 * amplitude**3
+    extra = floor_lines(im3 * 10 ** (-margin_db / 20))
+    times, values = cubic_record(amplitude, extra=extra)
+    if passes:
+        result = two_tone(times, values, F1, F2, pin, periods=2)
+        assert result.iip3_dbm == pytest.approx(analytic_iip3_dbm(), abs=0.5)
+    else:
+        with pytest.raises(RecordError, match="14.0 dB over the spectrum floor"):
+            two_tone(times, values, F1, F2, pin, periods=2)
+
+
 def write_levels(folder, records):
     lines = ["tones 3.9E+09 4.1E+09", "periods 2"]
     for level, name in records:
@@ -195,10 +269,13 @@ def write_levels(folder, records):
     (folder / "twotone_levels.txt").write_text("\n".join(lines) + "\n")
 
 
+def level_amplitude(level):
+    return 10 ** ((level - 30) / 20) * math.sqrt(2 * LOAD_OHMS)
+
+
 def test_post_script(tmp_path, monkeypatch, capsys):
     for level in (-30, -36):
-        amplitude = 10 ** ((level - 30) / 20) * math.sqrt(2 * LOAD_OHMS)
-        write_record(tmp_path / f"record_{-level}.txt", *cubic_record(amplitude))
+        write_record(tmp_path / f"record_{-level}.txt", *cubic_record(level_amplitude(level)))
     write_levels(tmp_path, [(-36, "record_36.txt"), (-30, "record_30.txt")])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert twotone.main() == 0
@@ -206,6 +283,48 @@ def test_post_script(tmp_path, monkeypatch, capsys):
     assert float(figures["iip3_dbm"]) == pytest.approx(analytic_iip3_dbm(), abs=0.5)
     assert float(figures["iip3_dbm"]) == float(figures["iip3_m30_dbm"])
     assert float(figures["im3_slope"]) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_post_script_worse_side(tmp_path, monkeypatch, capsys, side):
+    # a fixed line in phase with one IM3 product, four times that product at
+    # -36 dBm, lifts it by 14.0 dB there and by 3.5 dB at -30 dBm
+    other = {"low": "high", "high": "low"}[side]
+    frequency = {"low": 2 * F1 - F2, "high": 2 * F2 - F1}[side]
+    spur = -4 * 0.75 * 0.8 * level_amplitude(-36) ** 3
+    for level in (-30, -36):
+        record = cubic_record(level_amplitude(level), extra=[(frequency, spur)])
+        write_record(tmp_path / f"record_{-level}.txt", *record)
+    write_levels(tmp_path, [(-36, "record_36.txt"), (-30, "record_30.txt")])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() == 0
+    figures = {
+        name: float(value)
+        for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    }
+
+    worse = figures[f"iip3_{side}_m30_dbm"]
+    better = figures[f"iip3_{other}_m30_dbm"]
+    assert figures["iip3_dbm"] == min(worse, better) == worse
+    assert better - worse == pytest.approx(10 * math.log10(1.5), abs=0.02)
+    assert better == pytest.approx(analytic_iip3_dbm(), abs=0.5)
+
+    assert figures[f"im3_slope_{other}"] == pytest.approx(3.0, abs=0.05)
+    expected_slope = 20 * math.log10(12 / 5) / 6.0206
+    assert figures[f"im3_slope_{side}"] == pytest.approx(expected_slope, abs=0.02)
+    assert figures["im3_slope"] == figures[f"im3_slope_{side}"]
+
+
+def test_post_script_linear(tmp_path, monkeypatch, capsys):
+    for level in (-30, -36):
+        record = cubic_record(level_amplitude(level), a3=0.0)
+        write_record(tmp_path / f"record_{-level}.txt", *record)
+    write_levels(tmp_path, [(-36, "record_36.txt"), (-30, "record_30.txt")])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "floor" in captured.err
 
 
 def test_post_script_truncated(tmp_path, monkeypatch, capsys):
