@@ -53,9 +53,11 @@ if abs(drain_offset_mv) < 30*vsup & ota_headroom_mv > 50
   echo "op_supply_ma = $&supply_closed"
   echo "core_ma = $&core_ma"
 
-  * mirror ratio of the bias: mn 64.8/0.13 over mrep 1.6/0.13, times mleg over mref (1.5)
-  let ratio_error_pct = 100*(mn_closed/(100e-6*1.5*64.8/1.6) - 1)
-  let replica_pct = 100*150e-6/mn_closed
+  * the replica takes iref itself and is sized for a core current of 62 iref;
+  * the ratio is not the width ratio, because mrep's single narrow finger
+  * carries less current per um than mn's 6.6 um fingers
+  let ratio_error_pct = 100*(mn_closed/(62*100e-6) - 1)
+  let replica_pct = 100*100e-6/mn_closed
   echo "core_ratio_error_pct = $&ratio_error_pct"
   echo "replica_share_pct = $&replica_pct"
 

@@ -3,12 +3,12 @@ penrix supply impedance with the decoupling
 .include spice/lna_core.spice
 .include spice/penrix_lna.spice
 
-* supply and reference
+* supply, and the reference returned to vdd as in every bench
 vsup sup 0 {vdd}
 rsup sup feed 0.5
 lsup feed vdd 1n
-iref 0 iref 100u
-rref iref 0 1meg
+iref vdd iref dc 100u
+rref vdd iref 1meg
 
 * ports
 vsource source 0 0

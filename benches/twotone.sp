@@ -22,6 +22,15 @@ rload rfout 0 50
 
 xdut rfin rfout iref vdd 0 penrix_lna
 
+* copies of mn and mp, biased from the amplifier's operating point in the control
+* block, give the saturation voltages that the extracted core cannot be probed for
+xcopy_mn copy_mn_d copy_mn_g 0 0 sg13_lv_nmos w=65.8u l=0.13u ng=10 m=1 rfmode=1
+vcopy_mn_d copy_mn_d 0 dc 0
+vcopy_mn_g copy_mn_g 0 dc 0
+xcopy_mp copy_mp_d copy_mp_g 0 0 sg13_lv_pmos w=193u l=0.13u ng=24 m=1 rfmode=1
+vcopy_mp_d copy_mp_d 0 dc 0
+vcopy_mp_g copy_mp_g 0 dc 0
+
 .control
 set num_threads=1
 
@@ -34,6 +43,25 @@ echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
 
 if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+  * drain margin above saturation of both devices
+  let drain_dc = v(xdut.out)
+  set drain_dc = $&drain_dc
+  let mn_vds = v(xdut.out) - v(xdut.sn)
+  let mn_vgs = v(xdut.gn) - v(xdut.sn)
+  let mp_vds = v(xdut.out) - v(vdd)
+  let mp_vgs = v(xdut.gp) - v(vdd)
+  alter vcopy_mn_d dc = $&mn_vds
+  alter vcopy_mn_g dc = $&mn_vgs
+  alter vcopy_mp_d dc = $&mp_vds
+  alter vcopy_mp_g dc = $&mp_vgs
+  op
+  let mn_margin = @n.xcopy_mn.nsg13_lv_nmos[vsat]
+  let mp_margin = @n.xcopy_mp.nsg13_lv_pmos[vsat]
+  let margin = mn_margin*(mn_margin lt mp_margin) + mp_margin*(mn_margin ge mp_margin)
+  let margin_mv = 1000*margin
+  set margin_mv = $&margin_mv
+  echo "drain_margin_mv = $margin_mv"
+
   * tones and record window
   * two common periods of 10 ns are dropped for the ringing of both matching
   * networks, and the next four are recorded
@@ -54,8 +82,11 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
     * linearize interpolates linearly, and at 2 ps steps that error
     * already shows in the IM3 of the lower level
     tran 1p $stop $settle 1p
-    let drain_swing_mv = 500*(vecmax(v(xdut.out)) - vecmin(v(xdut.out)))
-    echo "drain_swing_m{$level}_mv = $&drain_swing_mv"
+    let drain_peak = vecmax(abs(v(xdut.out) - $drain_dc))
+    let drain_peak_mv = 1000*drain_peak
+    let drain_room_mv = $margin_mv - drain_peak_mv
+    echo "drain_peak_m{$level}_mv = $&drain_peak_mv"
+    echo "drain_room_m{$level}_mv = $&drain_room_mv"
 
     * fixed 1 ps grid, so every 10 ns period holds exactly 10000 samples
     linearize v(rfout)

@@ -29,6 +29,11 @@ xcore2 gate sn2 gp2 out2 iref2 vdd2 0 lna_core
 xout2 out2 rfout2 0 output_match
 rload2 rfout2 0 50
 
+* output network alone with 50 ohm on rfout, driven by a test current at its input
+iload 0 load_in ac 1
+xout3 load_in rfout3 0 output_match
+rload3 rfout3 0 50
+
 .control
 set num_threads=1
 
@@ -62,6 +67,9 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50 & copy_ok
   let zgn_re_6ghz = zre[500]
   let zgn_im_6ghz = zim[500]
   let x_4ghz = gate_gain[300]
+  let zload = mag(v(load_in))
+  let zload_4ghz_ohm = zload[300]
+  echo "zload_4ghz_ohm = $&zload_4ghz_ohm"
   let zgn_re_min_ohm = vecmin(zre)
   let zgn_re_min_ghz = vecmax((zre eq zgn_re_min_ohm)*real(frequency))/1e9
   echo "zgn_re_1ghz = $&zgn_re_1ghz"

@@ -5,5 +5,4 @@ xpair gn sn gp out vdd vss rf_pair
 xbias iref gn pbias vdd vss bias_mirror
 xservo out gp pbias vdd vss servo
 xdecap vdd vss decap
-xwires gn sn gp out vdd vss wire_loads
 .ends

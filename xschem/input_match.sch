@@ -13,23 +13,23 @@ C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} 0 -60 0 0 {name=p3 lab=sn}
 C {devices/iopin.sym} 0 -40 0 0 {name=p4 lab=vss}
 C {coil.sym} 200 0 0 0 {name=Lin
-l=1.85n
+l=2.47n
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=rfin}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cin model=cap_cmim w=25.3e-6 l=25.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cin model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=rfin}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cdc model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cdc model=cap_cmim w=72.5e-6 l=72.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=rfin}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=block}
 C {coil.sym} 500 0 0 0 {name=L1
-l=3.2n
+l=2.91n
 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l7 lab=block}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l8 lab=gn}
 C {coil.sym} 600 0 0 0 {name=Ls
-l=0.75n
+l=0.81n
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=sn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}

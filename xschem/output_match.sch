@@ -11,16 +11,16 @@ C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=out}
 C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=rfout}
 C {devices/iopin.sym} 0 -60 0 0 {name=p3 lab=vss}
 C {coil.sym} 200 0 0 0 {name=Ld
-l=4.7n
+l=3.10n
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=bypass}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cbyp model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cbyp model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=bypass}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rd
 w=2e-6
-l=4.13e-6
+l=64.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -33,7 +33,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cout model=cap_cmim w=27.4e-6 l=27.4e
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l8 lab=rfout}
 C {coil.sym} 600 0 0 0 {name=L2
-l=2.25n
+l=2.80n
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=rfout}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}

@@ -13,9 +13,9 @@ T {both dividers use one 25k rppd unit, so the set point tracks vdd and the shee
 T {sense = 0.8 out and ref = 0.4 vdd hold the drain at vdd/2 with the ota inputs at 0.4 vdd.} 0 -450 0 0 0.25 0.25 {}
 T {csense and cref 0.43 pF put the filter pole near 18 MHz with the 20k divider source.} 0 -420 0 0 0.25 0.25 {}
 T {sense drives min1 on the diode side, so a rising drain raises ota and gp.} 0 -390 0 0 0.25 0.25 {}
-T {min1 and min2 (4/2) set vsg high enough for the output to reach gp at fast hot corners,} 0 -360 0 0 0.25 0.25 {}
+T {min1 and min2 (15/3, two fingers for the common centroid) set vsg high enough for the output to reach gp at fast hot corners,} 0 -360 0 0 0.25 0.25 {}
 T {and low enough to leave the tail saturated at slow, cold, 1.08 V.} 0 -340 0 0 0.25 0.25 {}
-T {mload 1/8: long for output resistance, near weak inversion for a low bottom limit.} 0 -310 0 0 0.25 0.25 {}
+T {mload 7.4/12: long for output resistance, wide and in weak inversion for a low bottom limit at ss.} 0 -310 0 0 0.25 0.25 {}
 T {mtail 4/2 takes 1 uA from pbias.} 0 -280 0 0 0.25 0.25 {}
 T {ccomp is 9.1 pF split 6:4 between vss and vdd, so the supply ramp leaves ota near 0.4 vdd, close to gp.} 0 -250 0 0 0.25 0.25 {}
 T {rfeed 5k keeps ccomp off the pmos gate at rf. Its pole with the gate stays above 6 times the crossover.} 0 -220 0 0 0.25 0.25 {}
@@ -151,22 +151,22 @@ C {devices/lab_pin.sym} 1220 -130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l26 lab=pbias}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=Min1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=Min1 l=3u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l30 lab=sense}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l31 lab=mir}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l32 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=Min2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=Min2 l=3u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l34 lab=ref}
 C {devices/lab_pin.sym} 1320 130 0 0 {name=l35 lab=ota}
 C {devices/lab_pin.sym} 1320 100 0 0 {name=l36 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=Mload1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=Mload1 l=12u w=7.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 270 0 0 {name=l37 lab=mir}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l38 lab=mir}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=Mload2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=Mload2 l=12u w=7.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l41 lab=ota}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l42 lab=mir}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l43 lab=vss}

@@ -1,0 +1,122 @@
+"""Run each block's shortest benches at the crossings and write doc/crossings.rst."""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = Path("crossings/penrix_crossings.toml")
+OUT = Path("build/crossings")
+DOC = Path("doc/crossings.rst")
+
+# block, bench
+BENCHES = [
+    ("input and output networks, rf pair", "sparam"),
+    ("input and output networks, rf pair", "noise"),
+    ("input network, rf pair", "zin"),
+    ("rf pair", "twotone"),
+    ("bias mirror", "core_dc"),
+    ("bias mirror, servo", "headroom"),
+    ("servo", "servo_loop"),
+    ("servo", "startup"),
+    ("decap", "supply"),
+]
+
+
+def crossing_names():
+    corners = tomllib.loads(CONFIG.read_text()).get("corner", [])
+    names = [corner["name"] for corner in corners]
+    if not names:
+        sys.exit(f"{CONFIG} names no crossing")
+    return names
+
+
+def run(bench, corner):
+    folder = OUT / f"{bench}_{corner}"
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (OUT / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    values = folder / "spec" / "values.csv"
+    if result.returncode != 0 or not values.is_file():
+        return bench, corner, None, result.stdout.strip().splitlines()[-1:] or ["no output"]
+    with values.open() as handle:
+        rows = list(csv.DictReader(handle))
+    status = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("row "):
+            name, _, rest = line[4:].partition(", ")
+            status[name] = rest
+    return bench, corner, rows, status
+
+
+def main():
+    corners = crossing_names()
+    OUT.mkdir(parents=True, exist_ok=True)
+    jobs = [(bench, corner) for _, bench in BENCHES for corner in corners]
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+
+    table = {}
+    failures = []
+    for bench, corner, rows, status in results:
+        if rows is None:
+            failures.append(f"{bench} at {corner}: {status[0]}")
+            continue
+        for row in rows:
+            if row["where"] != corner:
+                continue
+            verdict = status.get(row["row"], "")
+            mark = "missed" if "missed" in verdict else ("met" if "met" in verdict else verdict or "?")
+            key = (bench, row["row"], row["unit"])
+            table.setdefault(key, {})[corner] = (row["value"], mark, row["netlist"])
+
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest benches run once at the crossings of the specification's",
+        "ranges, outside CI, from crossings/penrix_crossings.toml. This page is written by",
+        "``make crossings`` (scripts/crossings.py) from that run's records in",
+        "build/crossings, and is committed with its generator. A figure that misses its",
+        "row is marked, and every such case is listed in signoff/pending or mended.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - crossing",
+        "     - process",
+        "     - vdd (V)",
+        "     - temp (C)",
+        "     - res, cap",
+    ]
+    for corner in tomllib.loads(CONFIG.read_text())["corner"]:
+        lines += [
+            f"   * - {corner['name']}",
+            f"     - {corner['process']}",
+            f"     - {corner['vdd']}",
+            f"     - {corner['temp']}",
+            f"     - {corner.get('res', 'typ')}, {corner.get('cap', 'typ')}",
+        ]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - bench", "     - row"]
+    lines += [f"     - {corner}" for corner in corners]
+    netlists = set()
+    for (bench, row, unit), cells in sorted(table.items()):
+        lines.append(f"   * - {bench}")
+        lines.append(f"     - {row} ({unit})" if unit else f"     - {row}")
+        for corner in corners:
+            value, mark, netlist = cells.get(corner, ("not run", "", ""))
+            netlists.add(netlist)
+            text = value if mark == "met" else f"{value} {mark}".strip()
+            lines.append(f"     - {text}")
+    lines += ["", f"Netlist of the core in this run: {', '.join(sorted(n for n in netlists if n))}.", ""]
+    if failures:
+        lines += ["Benches that gave no figure:", ""] + [f"- {failure}" for failure in failures] + [""]
+    DOC.write_text("\n".join(lines))
+    print(f"wrote {DOC}: {len(table)} rows at {len(corners)} crossings, {len(failures)} runs without figures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
