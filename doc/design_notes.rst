@@ -2,65 +2,136 @@ Design notes
 ============
 
 Each entry records a design failure met while building Penrix, with its
-cause and the fix. Figures are from the schematic unless stated.
+cause and the fix. Figures are from the schematic with the estimated wire
+loads unless stated, and name the run that made them.
 
-RF path
--------
+RF pair on the RF model
+-----------------------
 
-Gain against stability
-  The pair's feedback capacitance is about 130 fF (Cgd of Mn 51 fF, and Cgd
-  of Mp 87 fF seen through Cc). With Ls the maximum stable gain is about
-  13 dB at 4 GHz, and the core alone has a Rollett K of only 0.4 to 0.6 in
-  band. Coils with a Q of 10 lift K only to about 1.0 at ff, and a lossless
-  match cannot change K, so the plan's 11 dB at tt with K above 1 at every
-  corner could not be had. An rppd of about 570 ohm (Rd) across Ld damps
-  the output, and S21 settles near 9 dB at tt. More core current (about
-  +0.4 dB at 6 mA) or smaller devices (+0.5 dB, with a higher |g3| and a
-  lower gp at ss) are the ways left to more gain.
+Plain MOS model on the pair
+  The first circuit simulated Mn and Mp with the kit's plain MOS model
+  (rfmode=0), which has no gate resistance, no non-quasi-static charge and
+  no substrate network. The same sizes on the RF model (rfmode=1) gave
+  6.53 dB of S21 at tt and 6.12 dB at ss, and NF of 3.54 and 4.09 dB. Mn and
+  Mp are now the kit's RF devices (the sg13_lv_rf_nmos and sg13_lv_rf_pmos
+  symbols, rfnmos and rfpmos in the layout), simulated in their drawn ng
+  form, and the amplifier was retuned on them.
 
-Gate capacitance
-  Z(gn) is about 21 - j77 ohm at 4 GHz, mostly Miller capacitance, so L1
-  has to be 3.2 nH, and its loss is the largest passive noise source. Cp
-  was cut from 0.2 to 0.1 pF, because a larger Cp lowers x and the gain.
-  x reads 0.79 at 4 GHz at tt instead of the plan's 0.65, and IIP3 from the
-  twotone bench is still above +4 dBm at tt.
+Retune targets
+  The design targets for the retune, on the RF model with the estimated wire
+  loads, are S21 of at least 8.8 dB and S11 of at most -8 dB over the band at
+  every corner, Rollett K of at least 1.05 from 0.1 to 20 GHz, NF of at most
+  4.3 dB, a transistor two-tone IIP3 of at least 0 dBm at every corner and at
+  most 9.0 mW of supply power at tt. They are the project's targets, not
+  locked rows.
+
+Retune attempts
+  Each attempt was a coordinate search over the widths of Mn and Mp, Cc and
+  Cp, the input and output networks and the replica width, judged at all
+  five corners on the sparam and noise benches and at seven corners (the
+  five and two crossings, ss cold and ff hot at 1.08 V) on the bias and servo
+  headroom. Every attempt held the core current at 6.4 mA or less at tt, the
+  core ratio error within 4%, x between 0.66 and 0.88 and the headroom of
+  every non-diode bias and servo device above 100 mV.
+
+  1. Mn and Mp as one RF cell each, 6.6 um and 8 um fingers, K held at 1.06.
+     Best 8.19 dB of S21 at sf, K 1.097 at ss, NF 3.69 dB at sf, S11
+     -8.44 dB at ss. It fell short because the OTA output's low limit at ss
+     forces Mp to 193 um, so that its gate sits at 0.29 V, and because x fell
+     to 0.64 at ff.
+  2. Mp split into two RF cells of 12 fingers, which halves its fixed gate
+     resistance. Best 7.78 dB at sf with K 1.063 at ss and NF 3.41 dB. The
+     lower gate loss lowered K, and the search gave the gain back for
+     stability.
+  3. From attempt 1 with K held at 1.05, x at 0.66 or more, and the OTA load
+     allowed wider (7.4/8, then 7.4/12). Best 8.52 dB at sf and 8.54 dB at
+     ss, K 1.057 at ss, NF 3.61 dB at sf, S11 -8.42 dB at ss. This design was
+     kept.
+
+  The S21 target of 8.8 dB at every corner is missed by 0.28 dB. The limit is
+  the band's top edge: at sf S21 peaks at 10.2 dB near 3.4 GHz and falls to
+  8.5 dB at 4.85 GHz, because the drain's capacitance (Cgd and the junctions
+  of both 8 um RF devices) with the output network sets a single-pole roll
+  off that a lossless match cannot flatten without Q that K cannot spare. At
+  K's minimum, K times abs(S21) is 3.29 at ss, above the 2.9 of the plan, so
+  stability does not bind there. Current would help, but the core sits at
+  6.3 mA against the 6.5 mA cap, and a narrower Mp would lift the gain but
+  pull its gate under the OTA's low limit at ss. Every other target is met
+  (sparam, noise, twotone and startup at every corner, from the wire-load
+  record below).
+
+Wire loads raised 1.3 times
+  A run of every bench with each estimated wire load raised 1.3 times (the
+  record listed under "Schematic against the extracted core") moved the rows
+  as that table shows.
+
+Damping resistor
+  On the plain model, K needed an rppd of about 570 ohm across Ld. The RF
+  model's gate and substrate losses give K above 1.05 by themselves, so Rd
+  is now 8.4 kohm and damps little. It stays in place, because the noise
+  bench uses it to check that rppd resistors make noise.
+
+Gate capacitance and x
+  Cp is 37 fF and Ls 0.81 nH, and x is 0.69 at ff and 0.84 at ss, inside the
+  0.65 to 0.9 window. A larger Ls lowers x and costs S21 at the band edge.
 
 g2 balance
-  Mn's g2 is about 1.3 times Mp's at 5 mA, so the cancellation needs the
-  ratio of the gate voltages, |vgs,n / vgp|, near 0.88 at 4 GHz. A larger
-  Ls moves toward the balance at some cost in gain.
-
-Operating-point guard and the reference current
-  With iref at a tenth, the servo still centres the drain and the OTA stays
-  inside its rails, so the guard does not void sparam. The S21 row fails on
-  its own (2.6 dB in a scratch run). The planted fault of the guard
-  therefore drives the OTA output to a rail instead.
+  With the retuned sizes the difference-frequency g2 of the pair cancels to
+  -31 dB of Mn's alone at tt and to -16 dB at sf, its worst corner. The
+  transistor two-tone gives IIP3 from +2.07 dBm (ss) to +6.02 dBm (ff).
 
 Bias and servo
 --------------
+
+Mirror ratio against finger width
+  A narrow replica finger carries less current per um than Mn's wide
+  fingers at the same bias. In the kit model, at vgs 0.79 V and vds 0.6 V at
+  tt, a 1.6 um finger carries 86.7 uA/um, a 2 um finger 89.6 uA/um and a
+  6.5 um finger 107.1 uA/um, and the ratio holds within 1% at every corner.
+  The first replica, fed from iref through an NMOS and a PMOS mirror, also
+  took each mirror's channel-length modulation, and the core current then
+  spread from -6.3% (ss) to +8.1% (ff) around iref times the ratio. The
+  replica (Mrep, 1.18/0.13) now takes iref itself, the ratio is the designed
+  62, and the core current lies within -1.5% and +3.7% of 6.2 mA at every
+  corner. The replica branch is iref, 1.6% of the core current.
+
+Replica feed device at the triode knee
+  Mp2, the PMOS mirror device that fed the replica, had 46 mV of vds - vdsat
+  at ss, because its vsd is vdd less the replica's vgs (0.83 V at ss). With
+  the replica on iref that device is gone.
+
+Replica mismatch
+  The single 1.18 um replica finger dominates the core current's mismatch.
+  In the 20 fixed-seed samples at tt the core current spans 5.7 to 6.9 mA
+  (core_dc, scratch run of the retuned schematic). No row bounds it, and the
+  transistor two-tone IIP3 of the same samples spans +3.7 to +4.2 dBm.
+
+OTA output range against core current
+  More core current lowers Mp's gate. With Mp at 130 um the OTA output sat
+  14 mV above its low limit at ss, and the OTA load (Mload2) was then at the
+  triode knee. Mp is 193 um, and the load is 7.4/12 in weak inversion, so
+  the low limit falls and gp stays 143 mV above it at ss.
+
+OTA gain with wide loads
+  A 7.4/8 load gave only 32.95 dB of OTA gain at sf. Lengthening the load to
+  12 um and the input pair to 15/3 raised it to 34.8 dB at sf and 35.3 dB at
+  ss.
+
+OTA tail headroom
+  The tail device had 77 mV of vds - vdsat at ss and 60 mV at ss cold with a
+  4/2 input pair. The wider 15/3 pair sits deeper in weak inversion and
+  needs less vsg, so the tail keeps 108 mV at ss cold and 141 mV at ss.
 
 Floating resistor body
   The rppd symbol's default body net ``sub!`` became a floating local net
   inside each subcircuit netlist. The operating point went singular, gmin
   and source stepping failed, and the drain moved by 3 mV. Every rppd body
-  is now tied to vss.
-
-Core current ratio
-  Two 2 um diode fingers at 100 uA would give only 2 mA in Mn's 40 fingers,
-  because the mirror ratio alone does not set the current with Mn's lower
-  Vds and the sn drop. The replica diode is one finger of Mn fed 150 uA
-  from a mirror of iref, which gives 5.0 mA at tt.
+  is tied to vss.
 
 OTA output range at fast corners
   A 16/1 input pair in weak inversion left the OTA's top output limit at
-  0.50 V at ff, 85 C, 1.08 V, below Mp's gate need of 0.45 V plus margin. A
-  4/2 pair raises the limit by 60 to 80 mV for about 3 dB of gain.
-
-OTA gain
-  The kit's long NMOS devices have an Early voltage of only 2 to 4 V, so a
-  5T OTA tops out near 36 to 42 dB. A long PMOS input pair and a 1/8 NMOS
-  load in moderate inversion give 35.5 to 36.9 dB, which clears the 34 dB
-  floor narrowly at hot corners.
+  0.50 V at ff, 85 C, 1.08 V, below Mp's gate need of 0.45 V plus margin.
+  The longer 15/3 pair keeps 127 mV of margin at ff.
 
 Decoupling damping
   The MOS model has no channel resistance, so MOS decoupling shows no
@@ -74,10 +145,10 @@ OTA slewing after the ramp
   and vdd leaves the output near 0.4 vdd, close to its final level.
 
 Start-up time
-  The settling tail is the gn node's RC (the 220 kohm feed with about 12 pF,
-  most of it Cdc). The feed cannot be smaller, because the Cc lift corner
-  must stay a decade below the servo crossover at ss. Start-up is 6.4 us at
-  tt and 9.7 us at ss, within the 20 us row but above the plan's 5 us.
+  The settling tail is the gn node's RC (the 220 kohm feed with Cdc). The
+  feed cannot be smaller, because the Cc lift corner must stay a decade
+  below the servo crossover at ss. Start-up is 4.4 us at tt and 6.9 us at
+  ss, and 11.1 us at ss with the reference arriving 5 us late.
 
 Loop break
   The servo has no series element that a bench can cut without moving the
@@ -90,15 +161,28 @@ Loop break
 Core and measurement
 --------------------
 
+Second copy of the core in core_dc
+  core_dc first swept a second copy of the core, which drew its own
+  mismatch. In six fixed-seed samples at tt the held copy's Mp current
+  spanned 5.06 to 5.67 mA against 5.18 to 5.45 mA in the amplifier. core_dc
+  now holds the amplifier's own nodes through sources behind resistors that
+  are open for the closed loop and shut for the sweeps, and the post script
+  fails when Mp's current in the held state differs from the closed loop by
+  more than 0.5%. In 20 samples at tt the difference stays under 0.001%.
+
+Saturation voltage of extracted devices
+  The extracted core's devices are renumbered, so no bench can read
+  @n...[vdss] from them. The headroom and twotone benches hold copies of
+  each device, biased from the amplifier's node voltages in a second
+  operating point, and a unit test holds the copies' sizes equal to the
+  schematic's.
+
 Gate phasing in core_dc
   The net difference-frequency g2 was first weighted with the gate ratios
-  at 200 MHz, where the gp feed and the compensation capacitor load gp and
-  alpha_p is only 0.66, which gives -3.8 dB. The difference product is made
-  from the tones, so each device's g2 is weighted by its gate ratio squared
-  at 4 GHz, and the cancellation reads -17.8 dB at tt. The first run also
-  read Mn's current with the wrong sign at the sn source, so its g2 came out
-  negative. Mn's current is the current of the sn source, Mp's the negated
-  current of its supply.
+  at 200 MHz, where the gp feed and the compensation capacitor load gp. The
+  difference product is made from the tones, so each device's g2 is
+  weighted by its gate ratio squared at 4 GHz. The first run also read Mn's
+  current with the wrong sign at the sn source.
 
 Coil symbol
   The coil symbol was first of type subcircuit, so xschem emitted an empty
@@ -115,7 +199,18 @@ Two-tone step
   ``linearize`` interpolates linearly. At a 2 ps maximum step a transistor
   stand-in read the -36 dBm IIP3 0.2 dB off and the slope at 2.87 to 2.94.
   A 1 ps maximum step agrees with a run at reltol 1e-6 and 0.5 ps within
-  0.01 dB. Tightening reltol alone did not help.
+  0.01 dB.
+
+Cut and linear records
+  A cut copy of a two-tone record gave an intercept 22 dB off with exit 0,
+  and a purely linear record gave 77 to 114 dBm. The reader now fails a
+  record whose last line is cut or lacks its newline, and the extractor
+  fails when the tone lines of the first and last period differ by more
+  than 0.1 dB or when an IM3 line stands less than 20 dB above the floor.
+  The floor is the rms of the lines on the multiples of the common
+  frequency up to three times the upper tone, leaving out every product up
+  to fifth order, because the nine-digit rounding of a written record puts
+  its error on those lines.
 
 Probe names
   A port takes the parent's net name, so the shared drain is
