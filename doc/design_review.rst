@@ -120,6 +120,51 @@ run still to come is also listed in signoff/pending.
      - twotone runs with those settings. The floor run on the model is
        still to come.
 
+   * - DR13
+     - In Magic's finger form every RF finger is its own ng=1 device, which
+       the RF model treats as an edge finger. K times abs(S21) at K's
+       minimum falls to about 2.4, so 8 dB and K above 1 cannot hold
+       together at ss.
+     - serious
+     - The pair is designed in its drawn ng form. The rows on extracted
+       transistors run on the project's own extraction, Magic's netlist
+       with the RF fingers merged back into Mn and Mp, and Magic's finger
+       form is run once beside it and recorded.
+     - sparam and noise at every corner on the project's extraction in CI,
+       and the recorded run of Magic's finger form in
+       doc/design_notes.rst.
+   * - DR14
+     - The two-tone swing follows the load seen by the drain after the
+       output match, which the plan did not bound.
+     - serious
+     - Load seen by the drain at most 120 ohm at ss and sf, and the drain's
+       margin above vdsat less the two-tone peak printed as a row.
+     - zin prints the load's magnitude at 4 GHz (own row load_seen_by_drain)
+       and twotone prints drain_room_m30_mv (own row drain_room, at least
+       100 mV), at every corner in CI.
+   * - DR15
+     - More core current lowers the OTA output's margin at ss and pushes
+       the replica's feed device into triode.
+     - serious
+     - vds - vdsat of every bias and servo device and the OTA output
+       against both limits held at 0.1 V or more at every corner.
+     - headroom (own row bias_headroom) and startup (gate_range_low and
+       gate_range_high) at every corner in CI, and at the crossings.
+   * - DR16
+     - A replica of one 8 um Mn finger at 10:1 breaks the 10 mW row.
+     - serious
+     - Core current at most 6.5 mA, replica branch at most 3% of it, ratio
+       error within 5% at every corner.
+     - core_dc prints core_ma (own row core_current at tt),
+       replica_share_pct and core_ratio_error_pct (own rows at every
+       corner), and startup prints pdc_mw with every branch.
+   * - DR17
+     - x is already 0.79 at tt and 0.86 at ss, so raising it for gain
+       costs IIP3 at ss.
+     - minor
+     - x held between 0.65 and 0.9 at every corner, the last gain lever.
+     - zin prints x_4ghz (own row gate_gain) at every corner in CI.
+
 Second review
 -------------
 
@@ -141,11 +186,13 @@ against the design as built.
        extracts holds one row on lna_core alone. Extra wiring capacitance at
        gn and out could then cost S11 with every check green.
      - serious
-     - The configuration of the drawn core simulates the extracted lna_core
-       inside penrix_lna with its coils, and holds there every row that the
-       specification sets on extracted transistors, the model's IIP3,
-       mismatch and agreement included.
-     - Still to come with the layout, listed in signoff/pending.
+     - The binding rows stay in signoff/penrix.toml, where the locked limits
+       put them. lna_core is a cell there with its layout and extraction,
+       so every row runs on the extracted lna_core inside penrix_lna with
+       its coils. signoff/penrix_core.toml signs off the drawn core alone
+       (DRC, LVS, extraction and the locked row core_startup).
+     - Every bench of signoff/penrix.toml at every corner in CI, on the
+       extracted core.
    * - R2.2
      - With gp buried behind the OTA and its feed, the model could not be
        fitted from the extracted core, and removing Cc's series admittance
@@ -176,3 +223,119 @@ against the design as built.
      - sparam prints k_min and delta_max with dense points from 0.5 to
        3 GHz, at every corner in CI, and noise checks that the damping
        resistor makes noise.
+
+Review of the first circuit
+---------------------------
+
+A review of the first circuit as built found the cases below. Each is fixed
+in the design or its benches, and each has its covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R3.1
+     - The pair ran on the kit's plain MOS model, with no gate resistance,
+       non-quasi-static charge or substrate network. On the RF model the
+       same sizes gave 6.53 dB of S21 at tt and 6.12 dB at ss.
+     - serious
+     - Mn and Mp are the kit's RF devices in their drawn ng form, and the
+       amplifier was retuned (doc/design_notes.rst, three attempts).
+     - sparam and noise at every corner in CI, on the RF model.
+   * - R3.2
+     - core_dc swept a second copy of the core with its own mismatch, so a
+       mismatch fit described other devices than the amplifier's.
+     - serious
+     - core_dc holds the amplifier's own nodes for the sweeps.
+     - core_dc prints Mp's current in the closed loop and in the held
+       state and fails when they differ by more than 0.5%, in the 20
+       mismatch samples of the own rows on core_dc in CI.
+   * - R3.3
+     - The OTA output sat 91.8 mV above its low limit at ss, the tail had
+       77 mV of vds - vdsat, and the range was judged at fs and ff only.
+     - serious
+     - Wider and longer OTA load (7.4/12) and input pair (15/3), Mp widened
+       with its current, and both range rows at every corner.
+     - startup (gate_range_low, gate_range_high) and headroom at every
+       corner in CI, and at the crossings.
+   * - R3.4
+     - The PMOS mirror device that fed the replica had 46 mV of
+       vds - vdsat at ss.
+     - serious
+     - The replica takes iref itself, so that device is gone.
+     - headroom prints vds - vdsat of every bias and servo device, with the
+       own row bias_headroom (at least 100 mV) at every corner in CI.
+   * - R3.5
+     - The record reader accepted a record cut in the middle of a number.
+     - serious
+     - A record that does not end in a newline, or whose last line is
+       shorter than the others, fails.
+     - tests/test_records.py, on a cut copy of tests/cases/
+       tone_4ghz_m10dbm.txt.
+   * - R3.6
+     - The planted faults were caught only by the operating-point guard,
+       the noise fault barely moved NF, and a fault's description claimed
+       more than the run showed.
+     - serious
+     - startup prints the run's length as settle_us when the drain never
+       settles, the noise fault is a decimal slip in Cdc that moves NF by
+       itself, and each patch says what it does.
+     - The faults servo_inputs_swapped (startup), ota_output_cut (s21) and
+       cdc_decimal_slip (nf) in signoff/penrix.toml.
+   * - R3.7
+     - The two-tone extractor had no settling check.
+     - minor
+     - The tone lines of the first and last period must agree within
+       0.1 dB.
+     - tests/test_iip3.py, with a record that is still settling.
+   * - R3.8
+     - The twotone post script picks the worse IM3 side, but no test gave
+       it unequal sides in both orders.
+     - minor
+     - None needed in the code.
+     - tests/test_iip3.py, a stronger product on each side in turn.
+   * - R3.9
+     - core_dc's check of its gate count was untested, and it counted
+       points, not distinct gate values.
+     - minor
+     - The fit fails with fewer distinct gate or drain values than its
+       order needs.
+     - tests/test_core_dc.py.
+   * - R3.10
+     - A purely linear record returned an intercept of 77 to 114 dBm.
+     - minor
+     - The extractor fails when an IM3 line stands less than 20 dB above
+       the spectrum's floor.
+     - tests/test_iip3.py, written and unwritten linear records.
+   * - R3.11
+     - Cdc (73 um square) was 8.005 pF, over the cmim PCell's 8 pF.
+     - minor
+     - Cdc is 72.5 um square (7.9 pF).
+     - The netlist of input_match.
+   * - R3.12
+     - Rfeed1 was a straight rppd of 369.5 um, longer than the core.
+     - minor
+     - Rfeed1 is bent five times, with the PCell's l in the schematic.
+     - LVS of lna_core in signoff/penrix_core.toml compares its w and l.
+   * - R3.13
+     - iref ramped together with vdd, so a late reference was never tried.
+     - minor
+     - A start-up case with iref 5 us after the supply.
+     - Own row startup_late_reference at every corner in CI.
+   * - R3.14
+     - sparam and noise returned the reference to vdd, startup and
+       servo_loop to ground.
+     - minor
+     - Every bench returns iref to vdd, and supply power counts it there.
+     - Every deck in benches/.
+   * - R3.15
+     - IIP3 was not said to be referred to the available source power per
+       tone.
+     - minor
+     - Said in the README, where the figure is given.
+     - README.

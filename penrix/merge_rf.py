@@ -1,0 +1,131 @@
+"""Merge the RF fingers of an extracted netlist back into the schematic's devices.
+
+Magic gives every finger of an rfnmos or rfpmos cell back as its own ng=1
+device, which the kit's RF model treats as an edge finger. The fingers of one
+device share its gate, bulk and source/drain pair, so they are summed into one
+device of ng fingers with the diffusion that Magic measured. Every other line,
+wiring capacitance included, is kept as Magic wrote it.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+RF_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "as", "ad", "ps", "pd")
+NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class MergeError(Exception):
+    """The netlist holds no RF finger, or fingers that cannot be one device."""
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise MergeError(f"unreadable number {text!r}")
+    try:
+        return float(match.group(1)) * SCALE[match.group(2).lower()]
+    except ValueError:
+        raise MergeError(f"unreadable number {text!r}") from None
+
+
+def join_continuations(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip("\n"))
+    return joined
+
+
+def parse_device(line):
+    fields = line.split()
+    if len(fields) < 6 or fields[5] not in RF_MODELS:
+        return None
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise MergeError(f"unexpected field {field!r} in {line!r}")
+        key, text = field.split("=", 1)
+        params[key.lower()] = text
+    if params.get("rfmode") != "1":
+        return None
+    return {"name": fields[0], "nodes": fields[1:5], "model": fields[5], "params": params}
+
+
+def merge(lines, drains):
+    """Return the merged netlist lines; drains maps a model to its drain net."""
+    lines = join_continuations(lines)
+    groups = {}
+    order = []
+    kept = []
+    for line in lines:
+        device = parse_device(line) if line[:1] in "xXmM" else None
+        if device is None:
+            kept.append(line)
+            continue
+        drain_net, gate, source_net, bulk = device["nodes"]
+        wanted = drains.get(device["model"])
+        if wanted is None:
+            raise MergeError(f"no drain net given for {device['model']}")
+        if source_net == wanted and drain_net != wanted:
+            # a finger drawn the other way round: swap its ends and their diffusion
+            drain_net, source_net = source_net, drain_net
+            params = device["params"]
+            for first, second in (("as", "ad"), ("ps", "pd")):
+                if first in params and second in params:
+                    params[first], params[second] = params[second], params[first]
+        if drain_net != wanted:
+            raise MergeError(f"{device['name']} has neither end on {wanted}")
+        key = (device["model"], drain_net, gate, source_net, bulk)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+            kept.append(key)
+        groups[key].append(device)
+
+    if not groups:
+        raise MergeError("the netlist holds no RF finger")
+
+    merged = []
+    for item in kept:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        fingers = groups[item]
+        first = fingers[0]["params"]
+        lengths = {finger["params"]["l"] for finger in fingers}
+        if len(lengths) != 1:
+            raise MergeError(f"fingers of {item} differ in length: {sorted(lengths)}")
+        totals = {}
+        for key in SUMMED:
+            if all(key in finger["params"] for finger in fingers):
+                totals[key] = sum(value(finger["params"][key]) for finger in fingers)
+        fields = [f"Xrf_{item[0][-4:]}_{item[1]}", *item[1:], item[0]]
+        for key, text in first.items():
+            if key in totals:
+                fields.append(f"{key}={totals[key]:.6g}")
+            elif key == "ng":
+                fields.append(f"ng={sum(int(value(f['params'].get('ng', '1'))) for f in fingers)}")
+            else:
+                fields.append(f"{key}={text}")
+        merged.append(" ".join(fields))
+    return merged
+
+
+def main(source, target, nmos_drain="out", pmos_drain="out"):
+    lines = Path(source).read_text().splitlines()
+    merged = merge(lines, {"sg13_lv_nmos": nmos_drain, "sg13_lv_pmos": pmos_drain})
+    header = f"* lna_core, extracted by the project: the RF fingers of {source} merged into one device each"
+    Path(target).write_text("\n".join([header, *merged]) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:3])
+    except (MergeError, OSError, TypeError) as error:
+        print(f"merge_rf: {error}", file=sys.stderr)
+        sys.exit(1)
