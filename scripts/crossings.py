@@ -25,6 +25,16 @@ BENCHES = [
 ]
 
 
+def restricted_rows():
+    """Rows that the specification sets at named corners only, or in mismatch."""
+    names = set()
+    for path in (Path("signoff/penrix.limits.toml"), Path("signoff/penrix.toml")):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            if "corners" in spec or "samples" in spec:
+                names.add(spec["name"])
+    return names
+
+
 def crossing_names():
     corners = tomllib.loads(CONFIG.read_text()).get("corner", [])
     names = [corner["name"] for corner in corners]
@@ -33,31 +43,38 @@ def crossing_names():
     return names
 
 
-def run(bench, corner):
+def run(bench, corner, reuse=False):
     folder = OUT / f"{bench}_{corner}"
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (OUT / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    log = OUT / f"{bench}_{corner}.log"
+    if reuse:
+        stdout, returncode = log.read_text(), 0
+    else:
+        command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(folder)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        stdout, returncode = result.stdout, result.returncode
+        log.write_text(result.stdout + result.stderr)
     values = folder / "spec" / "values.csv"
-    if result.returncode != 0 or not values.is_file():
-        return bench, corner, None, result.stdout.strip().splitlines()[-1:] or ["no output"]
+    if returncode != 0 or not values.is_file():
+        return bench, corner, None, stdout.strip().splitlines()[-1:] or ["no output"]
     with values.open() as handle:
         rows = list(csv.DictReader(handle))
     status = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith("row "):
             name, _, rest = line[4:].partition(", ")
-            status[name] = rest
+            where = rest.split(";")[0].rsplit(" at ", 1)[-1]
+            status[(name, where)] = "missed" if rest.startswith("missed") else ("met" if rest.startswith("met") else rest)
     return bench, corner, rows, status
 
 
-def main():
+def main(reuse=False):
     corners = crossing_names()
     OUT.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for _, bench in BENCHES for corner in corners]
-    with ThreadPoolExecutor(max_workers=6) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = list(pool.map(lambda job: run(*job, reuse=reuse), jobs))
 
+    skipped = restricted_rows()
     table = {}
     failures = []
     for bench, corner, rows, status in results:
@@ -65,11 +82,12 @@ def main():
             failures.append(f"{bench} at {corner}: {status[0]}")
             continue
         for row in rows:
-            if row["where"] != corner:
+            where = row["where"].split()
+            if where[0] != corner or row["row"] in skipped:
                 continue
-            verdict = status.get(row["row"], "")
-            mark = "missed" if "missed" in verdict else ("met" if "met" in verdict else verdict or "?")
-            key = (bench, row["row"], row["unit"])
+            name = " ".join([row["row"], *where[1:]])
+            mark = status.get((row["row"], row["where"]), "no verdict")
+            key = (bench, name, row["unit"])
             table.setdefault(key, {})[corner] = (row["value"], mark, row["netlist"])
 
     lines = [
@@ -119,4 +137,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # --reuse writes the page again from the records of the last run
+    sys.exit(main(reuse="--reuse" in sys.argv[1:]))
