@@ -29,6 +29,22 @@ signoff: netlist
 
 plots: build/.setup
 	PYTHONPATH=. python3 scripts/plot_sparam.py build/signoff/penrix/spec/sparam doc/plots/sparam.png
+	$(MAKE) -s gds && python3 scripts/plot_layout.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 
 clean:
 	rm -rf build
+
+# drawn core and the netlist that lvs compares it with
+PYTHON_EXE ?= python3
+CORE_PARTS := rf_pair bias_mirror servo decap
+
+.PHONY: gds
+
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/lna_core.py $@
+
+build/netlist/lna_core.spice: $(CORE_PARTS:%=build/netlist/%.spice) spice/lna_core.spice
+	cat $^ > $@

@@ -7,7 +7,7 @@ import klayout.db as db
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
-# layer, datatype, colour, opacity; drawn in this order
+# layer, datatype, colour and opacity, drawn in this order
 LAYERS = [
     (31, 0, "#d9ead3", 1.0),
     (1, 0, "#6aa84f", 0.8),
@@ -18,6 +18,7 @@ LAYERS = [
     (50, 0, "#45818e", 0.35),
     (67, 0, "#a64d79", 0.3),
     (36, 0, "#f1c232", 0.5),
+    (128, 0, "#cc0000", 0.5),
     (126, 0, "#434343", 0.25),
 ]
 
@@ -45,7 +46,7 @@ def main(gds, output, name=None):
     axes.set_aspect("equal")
     axes.set_axis_off()
     figure.subplots_adjust(0, 0, 1, 1)
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=150)
 
 
 if __name__ == "__main__":
