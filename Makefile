@@ -3,7 +3,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup netlist test signoff plots clean
+.PHONY: all setup netlist test signoff plots crossings extract clean
 
 all: netlist
 
@@ -24,8 +24,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc xschem/coil.sym | build/.set
 test: netlist
 	python3 -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/penrix.toml
+# both configurations run whole; the second runs even when the first fails
+signoff: netlist gds extract
+	status=0; \
+	signoff run signoff/penrix_core.toml || status=$$?; \
+	signoff run signoff/penrix.toml || status=$$?; \
+	exit $$status
+
+# magic's extraction of the drawn core, and the rf fingers merged back into mn and mp
+extract: build/extracted/lna_core_merged.spice
+
+build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_core.spice penrix/merge_rf.py
+	signoff extract signoff/penrix_core.toml lna_core -D merged=""
+	python3 -m penrix.merge_rf build/extracted/lna_core.spice $@
+
+crossings: netlist gds extract
+	python3 scripts/crossings.py
 
 plots: build/.setup
 	PYTHONPATH=. python3 scripts/plot_sparam.py build/signoff/penrix/spec/sparam doc/plots/sparam.png

@@ -1,7 +1,5 @@
 core_dc: per-device derivatives of the rf pair at its closed-loop operating point
 
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
 
 * the supply sits straight on vdd so that mp's source stays put in its sweep
 vsupply vdd 0 dc {vdd}

@@ -1,7 +1,5 @@
 function: transducer gain of a 4 GHz tone through the whole amplifier
 
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
 .include spice/penrix_lna.spice
 
 .options reltol=1e-5
@@ -25,11 +23,11 @@ xdut rfin rfout iref vdd 0 penrix_lna
 .control
 set num_threads=1
 
-* operating point guard
+* operating point guard; gp carries no dc current, so it reads the ota output
 op
 let supply_pin = v(vdd)
 let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
-let ota_headroom_mv = 1000*min(v(xdut.xcore.xservo.ota), supply_pin - v(xdut.xcore.xservo.ota))
+let ota_headroom_mv = 1000*min(v(xdut.gp), supply_pin - v(xdut.gp))
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
 

@@ -1,8 +1,5 @@
 headroom: vds - vdsat of every bias and servo device at the amplifier's operating point
 
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
-.include spice/penrix_lna.spice
 
 * supply and reference
 vsupply supply 0 dc {vdd}
@@ -16,7 +13,10 @@ vsource source 0 0
 rsource source rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* the amplifier flattened one level, so that nets inside the core can be reached
+xin rfin gn sn 0 input_match
+xcore gn sn gp out iref vdd 0 lna_core
+xout out rfout 0 output_match
 
 * a copy of each device, source at ground and biased from the amplifier's node
 * voltages in the control block, reads vdsat where the extracted core's own
@@ -61,8 +61,8 @@ set num_threads=1
 * operating point guard
 op
 let supply_pin = v(vdd)
-let ota = v(xdut.xcore.xservo.ota)
-let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
+let ota = v(xcore.xservo.ota)
+let drain_offset_mv = 1000*(v(out) - supply_pin/2)
 let ota_headroom_mv = 1000*min(ota, supply_pin - ota)
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
@@ -71,11 +71,11 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   * node voltages: d g s b of each device
   let top = v(vdd)
   let iref_node = v(iref)
-  let pbias = v(xdut.xcore.pbias)
-  let tail = v(xdut.xcore.xservo.tail)
-  let sense = v(xdut.xcore.xservo.sense)
-  let ref = v(xdut.xcore.xservo.ref)
-  let mir = v(xdut.xcore.xservo.mir)
+  let pbias = v(xcore.pbias)
+  let tail = v(xcore.xservo.tail)
+  let sense = v(xcore.xservo.sense)
+  let ref = v(xcore.xservo.ref)
+  let mir = v(xcore.xservo.mir)
 
   alter vd_mtap dc = $&pbias
   alter vg_mtap dc = $&iref_node

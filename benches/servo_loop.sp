@@ -1,7 +1,4 @@
 penrix drain servo loop gain
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
-.include spice/penrix_lna.spice
 
 * supply, and the reference returned to vdd as in every bench
 vsup sup 0 {vdd}
@@ -15,15 +12,18 @@ vsource source 0 0
 rsource source rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* the amplifier flattened one level, so that nets inside the core can be reached
+xin rfin gn sn 0 input_match
+xcore gn sn gp out iref vdd 0 lna_core
+xout out rfout 0 output_match
 
 * ac current probes on the ota output and the pmos gate carry no dc current, so the
 * operating point stays closed-loop. the servo has no series element to cut, so the loop
 * is opened in the algebra below. rfeed is the only branch between the two probed nodes,
 * and the two runs separate it from the ota's transadmittance yf, whose return ratio is
 * the loop gain.
-iota 0 xdut.xcore.xservo.ota dc 0 ac 0
-igate 0 xdut.gp dc 0 ac 0
+iota 0 xcore.xservo.ota dc 0 ac 0
+igate 0 gp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -32,8 +32,8 @@ set num_threads=1
 op
 let supply = v(sup)
 set vnom = "$&supply"
-let ota = v(xdut.xcore.xservo.ota)
-let drain_offset = 1000*(v(xdut.out) - $vnom/2)
+let ota = v(xcore.xservo.ota)
+let drain_offset = 1000*(v(out) - $vnom/2)
 let headroom = 1000*(ota*(ota lt $vnom - ota) + ($vnom - ota)*(ota ge $vnom - ota))
 echo "drain_offset_mv = $&drain_offset"
 echo "ota_headroom_mv = $&headroom"
@@ -41,17 +41,17 @@ echo "ota_headroom_mv = $&headroom"
 if abs(drain_offset) le 30*$vnom & headroom ge 50
   alter iota ac = 1
   ac dec 50 1k 1g
-  let z11 = v(xdut.xcore.xservo.ota)
-  let z21 = v(xdut.gp)
-  let feed = v(xdut.gp)/v(xdut.xcore.xservo.ota)
-  let sense = v(xdut.xcore.xservo.sense)/v(xdut.out)
-  let lift = v(xdut.gn)/v(xdut.gp)
+  let z11 = v(xcore.xservo.ota)
+  let z21 = v(gp)
+  let feed = v(gp)/v(xcore.xservo.ota)
+  let sense = v(xcore.xservo.sense)/v(out)
+  let lift = v(gn)/v(gp)
 
   alter iota ac = 0
   alter igate ac = 1
   ac dec 50 1k 1g
-  let z12 = v(xdut.xcore.xservo.ota)
-  let z22 = v(xdut.gp)
+  let z12 = v(xcore.xservo.ota)
+  let z22 = v(gp)
   let z11 = ac1.z11
   let z21 = ac1.z21
 

@@ -1,6 +1,4 @@
 penrix start-up from a supply ramp
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
 .include spice/penrix_lna.spice
 
 * the reference may arrive after the supply; iref_delay moves its ramp
@@ -48,11 +46,11 @@ end
 echo "settle_us = $&settle"
 
 * averages at the end of the run
-linearize i(vsup) v(xdut.out) v(xdut.xcore.xservo.ota)
+linearize i(vsup) v(xdut.out) v(xdut.gp)
 let points = length(time)
 let idd = -mean(i(vsup)[points - 501, points - 1])
 let drain = mean(v(xdut.out)[points - 201, points - 1])
-let gate = mean(v(xdut.xcore.xservo.ota)[points - 201, points - 1])
+let gate = mean(v(xdut.gp)[points - 201, points - 1])
 let pdc = 1000*$vnom*idd
 let drain_error = 1000*(drain - $vnom/2)
 set gate_level = "$&gate"

@@ -1,6 +1,4 @@
 penrix supply impedance with the decoupling
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
 .include spice/penrix_lna.spice
 
 * supply, and the reference returned to vdd as in every bench
@@ -23,11 +21,11 @@ iprobe 0 vdd dc 0 ac 0
 .control
 set num_threads=1
 
-* operating point guard
+* operating point guard; gp carries no dc current, so it reads the ota output
 op
 let supply = v(sup)
 set vnom = "$&supply"
-let ota = v(xdut.xcore.xservo.ota)
+let ota = v(xdut.gp)
 let drain_offset = 1000*(v(xdut.out) - $vnom/2)
 let headroom = 1000*(ota*(ota lt $vnom - ota) + ($vnom - ota)*(ota ge $vnom - ota))
 echo "drain_offset_mv = $&drain_offset"

@@ -1,7 +1,5 @@
 zin: gate impedance of the core and gate voltage gain of the whole amplifier
 
-.include spice/wire_loads.spice
-.include spice/lna_core.spice
 .include spice/penrix_lna.spice
 
 * whole amplifier from a 50 ohm source, for the gate voltage gain
@@ -37,11 +35,11 @@ rload3 rfout3 0 50
 .control
 set num_threads=1
 
-* operating point guard, on both copies
+* operating point guard, on both copies; gp carries no dc current, so it reads the ota output
 op
 let supply_pin = v(vdd)
 let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
-let ota_headroom_mv = 1000*min(v(xdut.xcore.xservo.ota), supply_pin - v(xdut.xcore.xservo.ota))
+let ota_headroom_mv = 1000*min(v(xdut.gp), supply_pin - v(xdut.gp))
 let drain2_offset_mv = 1000*(v(out2) - v(vdd2)/2)
 let ota2_headroom_mv = 1000*min(v(xcore2.xservo.ota), v(vdd2) - v(xcore2.xservo.ota))
 echo "drain_offset_mv = $&drain_offset_mv"

@@ -5,6 +5,12 @@ device, which the kit's RF model treats as an edge finger. The fingers of one
 device share its gate, bulk and source/drain pair, so they are summed into one
 device of ng fingers with the diffusion that Magic measured. Every other line,
 wiring capacitance included, is kept as Magic wrote it.
+
+The merged device is the drawn RF cell that the model is calibrated on, so it
+keeps pre_layout=1. With pre_layout=0 the model drops the cell's own overlap
+and fringe capacitance (about 30 fF of Mn's 85 fF and 106 fF of Mp's 223 fF
+at the operating point), which a capacitance-only extraction does not put
+back, and the core would look faster and less stable than drawn.
 """
 
 import re
@@ -105,13 +111,15 @@ def merge(lines, drains):
             if all(key in finger["params"] for finger in fingers):
                 totals[key] = sum(value(finger["params"][key]) for finger in fingers)
         fields = [f"Xrf_{item[0][-4:]}_{item[1]}", *item[1:], item[0]]
+        fingers_total = sum(int(value(finger["params"].get("ng", "1"))) for finger in fingers)
         for key, text in first.items():
             if key in totals:
                 fields.append(f"{key}={totals[key]:.6g}")
-            elif key == "ng":
-                fields.append(f"ng={sum(int(value(f['params'].get('ng', '1'))) for f in fingers)}")
-            else:
+            elif key == "pre_layout":
+                fields.append("pre_layout=1")
+            elif key != "ng":
                 fields.append(f"{key}={text}")
+        fields.append(f"ng={fingers_total}")
         merged.append(" ".join(fields))
     return merged
 

@@ -1,7 +1,7 @@
 * three rf fingers of an nmos, one drawn the other way round, two of a pmos,
 * a plain decoupling device and two wiring capacitors
 .subckt lna_core gn sn gp out iref vdd vss
-X0 out gn sn vss sg13_lv_nmos w=6.58u l=0.13u ng=1 ad=1.2p as=2.0p pd=7.2u ps=12.0u pre_layout=0
+X0 out gn sn vss sg13_lv_nmos w=6.58u l=0.13u ad=1.2p as=2.0p pd=7.2u ps=12.0u pre_layout=0
 + rfmode=1
 X1 sn gn out vss sg13_lv_nmos w=6.58u l=0.13u ng=1 ad=1.0p as=1.5p pd=6.0u ps=9.0u pre_layout=0 rfmode=1
 X2 out gn sn vss sg13_lv_nmos w=6.58u l=0.13u ng=1 ad=1.2p as=1.0p pd=7.2u ps=6.0u pre_layout=0 rfmode=1
