@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {lin 1.85 nH and cin 0.96 pF resonate at 3.8 GHz and hold rfin at 0 V dc} 0 -220 0 0 0.25 0.25 {}
-T {cdc 8 pF is about 25 times the gate capacitance, so it adds little reactance in band} 0 -190 0 0 0.25 0.25 {}
-T {l1 3.2 nH tunes out the gate reactance, which is mostly miller capacitance of both cgd} 0 -160 0 0 0.25 0.25 {}
-T {ls 0.75 nH degenerates mn and sets the ratio of its vgs to that of mp, which the g2 balance needs} 0 -130 0 0 0.25 0.25 {}
+T {lin 2.67 nH and cin 0.51 pF resonate at 4.3 GHz and hold rfin at 0 V dc} 0 -220 0 0 0.25 0.25 {}
+T {cdc 7.9 pF is about 25 times the gate capacitance, so it adds little reactance in band} 0 -190 0 0 0.25 0.25 {}
+T {l1 2.91 nH tunes out the gate reactance, which is mostly miller capacitance of both cgd} 0 -160 0 0 0.25 0.25 {}
+T {ls 0.745 nH degenerates mn and sets the ratio of its vgs to that of mp, which the g2 balance needs} 0 -130 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=rfin}
 C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} 0 -60 0 0 {name=p3 lab=sn}
 C {devices/iopin.sym} 0 -40 0 0 {name=p4 lab=vss}
 C {coil.sym} 200 0 0 0 {name=Lin
-l=2.47n
+l=2.67n
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=rfin}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=vss}
@@ -29,7 +29,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l7 lab=block}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l8 lab=gn}
 C {coil.sym} 600 0 0 0 {name=Ls
-l=0.81n
+l=0.745n
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=sn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}
