@@ -59,203 +59,203 @@ row is marked, and every such case is listed in signoff/pending or mended.
      - fs_hot
    * - core_dc
      - core_ratio (%)
-     - 0.756719
-     - -1.48962
-     - -1.45537
-     - 3.64678
-     - 0.563205
-     - -1.51171
+     - 1.41232
+     - -0.897339
+     - -0.911351
+     - 4.37735
+     - 1.2312
+     - -0.927535
    * - core_dc
      - g2_cancellation (dB)
-     - -18.17
-     - -37.5
-     - -30.85
-     - -16.03
-     - -18.63
-     - -18.23
+     - -47.35
+     - -17.96
+     - -17.16
+     - -32.07
+     - -38.11
+     - -13.03
    * - core_dc
      - replica_share (%)
-     - 1.60079
-     - 1.63729
-     - 1.63672
-     - 1.55615
-     - 1.60387
-     - 1.63766
+     - 1.59044
+     - 1.62751
+     - 1.62774
+     - 1.54526
+     - 1.59329
+     - 1.628
    * - headroom
      - bias_headroom (mV)
-     - 108.744
-     - 110.947
-     - 141.586
-     - 135.904
-     - 174.037
-     - 155.686
+     - 108.743
+     - 111.996
+     - 141.587
+     - 136.986
+     - 174.035
+     - 155.687
    * - noise
      - nf (dB)
-     - 2.63874
-     - 3.77486
-     - 3.80561
-     - 2.61809
-     - 2.6749
-     - 3.72149
+     - 2.47859
+     - 3.5436
+     - 3.56583
+     - 2.46247
+     - 2.50261
+     - 3.50694
    * - servo_loop
      - servo_crossover (MHz)
-     - 0.935272
-     - 0.888394
-     - 0.717936
-     - 1.43117
-     - 1.12658
-     - 0.71631
+     - 0.907837
+     - 0.858328
+     - 0.694159
+     - 1.38504
+     - 1.09031
+     - 0.694302
    * - servo_loop
      - servo_gain_margin (dB)
-     - 25.8836
-     - 30.4294
-     - 32.5663
-     - 20.7164
-     - 25.3627
-     - 31.2834
+     - 26.4651
+     - 31.67
+     - 34.2919
+     - 21.085
+     - 25.9884
+     - 32.4348
    * - servo_loop
      - servo_phase_margin (deg)
-     - 67.4594
-     - 66.8729
-     - 70.6175
-     - 56.9042
-     - 64.53
-     - 70.0201
+     - 66.6907
+     - 66.1826
+     - 69.8426
+     - 56.2413
+     - 63.7987
+     - 69.29
    * - servo_loop
      - servo_poles
-     - 13.1925
-     - 19.4445
-     - 24.5082
-     - 8.37309
-     - 12.8342
-     - 20.1886
+     - 13.1485
+     - 19.3333
+     - 24.3029
+     - 8.38503
+     - 12.8023
+     - 20.0685
    * - sparam
      - rollett_delta
-     - 0.58652
-     - 0.586597
-     - 0.586614
-     - 0.586507
-     - 0.586544
-     - 0.58657
+     - 0.56991
+     - 0.569996
+     - 0.570014
+     - 0.569896
+     - 0.569937
+     - 0.569966
    * - sparam
      - rollett_k
-     - 1.02443
-     - 1.06734
-     - 1.06677
-     - 1.00877
-     - 1.04524
-     - 1.05444
+     - 1.05254
+     - 1.10353
+     - 1.10197
+     - 1.03812
+     - 1.07734
+     - 1.08607
    * - sparam
      - s11 (dB)
-     - -8.752
-     - -8.27595
-     - -7.45407
-     - -9.65451
-     - -9.27472
-     - -8.10128
+     - -9.51767
+     - -9.25939
+     - -8.41813
+     - -10.3864
+     - -10.2135
+     - -8.99727
    * - sparam
      - s21 (dB)
-     - 9.39246
-     - 8.71846
-     - 8.66269
-     - 9.62539
-     - 9.23538
-     - 8.7611
+     - 8.78714
+     - 8.07652
+     - 8.02342
+     - 9.00999
+     - 8.61168
+     - 8.14985
    * - startup
      - gate_range_high (mV)
-     - 502.257
-     - 110.829
-     - 353.992
-     - 126.817
-     - 329.203
-     - 294.499
+     - 503.344
+     - 111.907
+     - 355.075
+     - 127.922
+     - 330.264
+     - 295.637
    * - startup
      - gate_range_low (mV)
-     - 159.081
-     - 297.949
-     - 143.048
-     - 537.471
-     - 264.882
-     - 181.619
+     - 157.996
+     - 296.891
+     - 141.967
+     - 536.38
+     - 263.828
+     - 180.486
    * - startup
      - ota_gain (dB)
      - 37.0533
-     - 34.763
-     - 35.2843
-     - 36.9854
-     - 36.5812
-     - 35.3546
+     - 34.7641
+     - 35.2845
+     - 36.9858
+     - 36.5813
+     - 35.3548
    * - startup
      - startup (us)
-     - 6.34038
-     - 3.61434
-     - 4.75771
-     - 3.49928
-     - 4.69134
-     - 5.13466
+     - 6.40792
+     - 3.65859
+     - 4.81324
+     - 3.5493
+     - 4.7441
+     - 5.1857
    * - startup
      - startup_late_reference iref_delay=5u (us)
-     - 10.465
-     - 8.045
-     - 9.085
-     - 7.255
-     - 8.865
-     - 9.435
+     - 10.525
+     - 8.095
+     - 9.135
+     - 7.305
+     - 8.915
+     - 9.495
    * - supply
      - supply_band (ohm)
-     - 1.2361
-     - 1.11816
-     - 1.15775
-     - 1.18181
-     - 1.18627
-     - 1.17249
+     - 1.22968
+     - 1.11454
+     - 1.15195
+     - 1.17826
+     - 1.18105
+     - 1.16765
    * - supply
      - supply_peak (ohm)
-     - 4.73118
-     - 4.95231
-     - 5.26171
-     - 4.42338
-     - 4.8282
-     - 4.84547
+     - 4.72583
+     - 4.94323
+     - 5.24862
+     - 4.42233
+     - 4.82249
+     - 4.83781
    * - twotone
      - drain_room (mV)
-     - 192.995
-     - 161.78
-     - 165.911
-     - 307.819
-     - 189.341
-     - 162.769
+     - 195.429
+     - 164.436
+     - 167.436
+     - 310.319
+     - 191.989
+     - 165.08
    * - twotone
      - im3_slope
      - 3.02
-     - 3.021
-     - 3.017
      - 3.019
-     - 3.026
-     - 3.017
+     - 3.016
+     - 3.021
+     - 3.025
+     - 3.016
    * - zin
      - gate_gain
-     - 0.753143
-     - 0.799654
-     - 0.845021
-     - 0.701973
-     - 0.736303
-     - 0.815677
+     - 0.733337
+     - 0.782527
+     - 0.828791
+     - 0.682224
+     - 0.718604
+     - 0.796881
    * - zin
      - gate_real_part (ohm)
-     - 10.9214
-     - 9.78905
-     - 10.2443
-     - 10.429
-     - 10.2146
-     - 10.7965
+     - 8.97914
+     - 8.27494
+     - 8.43821
+     - 8.77717
+     - 8.63662
+     - 8.83562
    * - zin
      - load_seen_by_drain (ohm)
-     - 32.8121
-     - 38.0634
-     - 38.0634
-     - 32.8121
-     - 34.962
-     - 34.9551
+     - 33.2225
+     - 38.396
+     - 38.396
+     - 33.2225
+     - 35.3477
+     - 35.3406
 
 Netlist of the core in this run: schematic.

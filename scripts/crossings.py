@@ -49,7 +49,8 @@ def run(bench, corner, reuse=False):
     if reuse:
         stdout, returncode = log.read_text(), 0
     else:
-        command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(folder)]
+        # mismatch samples belong to the typical corner, not to the crossings
+        command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
         result = subprocess.run(command, capture_output=True, text=True)
         stdout, returncode = result.stdout, result.returncode
         log.write_text(result.stdout + result.stderr)
