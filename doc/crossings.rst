@@ -258,4 +258,5 @@ row is marked, and every such case is listed in signoff/pending or mended.
      - 35.3477
      - 35.3406
 
-Netlist of the core in this run: schematic.
+The core in this run: lna_core, extracted by the project. The input and output
+networks are simulated from their schematics.

@@ -129,7 +129,10 @@ def main(reuse=False):
             netlists.add(netlist)
             text = value if mark == "met" else f"{value} {mark}".strip()
             lines.append(f"     - {text}")
-    lines += ["", f"Netlist of the core in this run: {', '.join(sorted(n for n in netlists if n))}.", ""]
+    cores = sorted({line.strip("* \n") for path in OUT.glob("*/spec/*/*/cells.spice")
+                    for line in path.open() if line.startswith("* lna_core,")})
+    lines += ["", f"The core in this run: {', '.join(cores) or 'not recorded'}. The input and output",
+              "networks are simulated from their schematics.", ""]
     if failures:
         lines += ["Benches that gave no figure:", ""] + [f"- {failure}" for failure in failures] + [""]
     DOC.write_text("\n".join(lines))
