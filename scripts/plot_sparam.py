@@ -36,7 +36,7 @@ def main(run_folder, output):
     gain.set_ylabel("dB")
     gain.set_ylim(-30, 15)
     gain.legend(fontsize=7, ncol=2)
-    gain.set_title("penrix_lna, schematic, signoff run (sparam bench)", fontsize=9)
+    gain.set_title("penrix_lna, extracted lna_core, signoff run (sparam bench)", fontsize=9)
 
     stability.axhline(1, color="0.5", linewidth=0.8)
     stability.set_ylabel("Rollett K")
