@@ -61,14 +61,16 @@ Retune attempts
   record below).
 
 Wire loads raised 1.3 times
-  A run of every bench with each estimated wire load raised 1.3 times (the
-  record listed under "Schematic against the extracted core") moved the rows
-  as that table shows.
+  One run of every bench with each estimated wire load raised 1.3 times moved
+  the worst S21 from 8.52 to 8.41 dB (sf), S11 from -8.42 to -8.63 dB (ss),
+  K from 1.057 to 1.067 (ss), NF from 3.61 to 3.58 dB (sf) and the worst
+  transistor IIP3 from +2.07 to +2.16 dBm (ss). Start-up, the servo margins
+  and the bias rows moved by less than 1%.
 
 Damping resistor
   On the plain model, K needed an rppd of about 570 ohm across Ld. The RF
   model's gate and substrate losses give K above 1.05 by themselves, so Rd
-  is now 8.4 kohm and damps little. It stays in place, because the noise
+  is now 9.7 kohm and damps little. It stays in place, because the noise
   bench uses it to check that rppd resistors make noise.
 
 Gate capacitance and x
@@ -157,6 +159,110 @@ Loop break
   ratio of the OTA's transadmittance with the loop closed at DC. On a copy
   with an explicit cut it agreed with a Middlebrook double injection to
   five digits.
+
+Drawn core and extraction
+-------------------------
+
+Magic's finger form
+  Magic extracts every finger of the rfnmos and rfpmos cells as its own ng=1
+  device with pre_layout=0. On that netlist (one run of sparam and noise at
+  every corner, with lna_core's layout key and no project extraction) S21
+  is 9.99 to 10.66 dB, S11 up to -6.23 dB (ss), K only 0.81 to 0.84, and NF
+  1.73 to 2.60 dB. The rows are signed off on the project's extraction
+  instead (penrix/merge_rf.py), which sums each device's fingers into one
+  device of ng fingers with Magic's diffusion and keeps every other device
+  and every wiring capacitance.
+
+pre_layout of the merged devices
+  Merged with Magic's pre_layout=0, the pair gave 11.1 dB of S21 and K 0.85
+  at tt. pre_layout=0 drops the RF cell's own overlap and fringe capacitance
+  from the model: at the operating point Mn's gate capacitance falls from
+  85 to 55 fF and Mp's from 223 to 117 fF, while Magic adds only a few fF
+  between the gates, the drain and the source. The merged devices therefore
+  keep pre_layout=1, the calibrated cell form, and Magic's wiring
+  capacitance comes on top of it, which errs on the slow side.
+
+Networks retuned on the extracted core
+  The drawn core adds 2135 fF of wiring capacitance, 77 fF of it from the
+  drain to vdd, and the worst S21 fell from 8.52 dB on the schematic to
+  8.05 dB (sf) on the extraction. A search over the input and output
+  networks alone, on the extracted core, moved Lin to 2.67 nH, Ls to
+  0.745 nH, L2 to 2.88 nH, Cbyp to 39.5 um square and Rd to 9.7 kohm, and
+  brought the worst S21 back to 8.22 dB.
+
+Schematic against the extracted core
+  The schematic column is the run with the estimated wire loads before the
+  layout (older input and output networks), the extracted column is
+  ``make signoff`` at commit 5d22f36.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - row
+       - schematic tt
+       - schematic worst
+       - extracted tt
+       - extracted worst
+     * - S21 (dB)
+       - 8.86
+       - 8.52 (sf)
+       - 8.57
+       - 8.22 (sf)
+     * - S11 (dB)
+       - -9.52
+       - -8.42 (ss)
+       - -9.62
+       - -8.41 (ss)
+     * - NF (dB)
+       - 3.12
+       - 3.61 (sf)
+       - 3.03
+       - 3.52 (sf)
+     * - K
+       - 1.066
+       - 1.057 (ss)
+       - 1.067
+       - 1.054 (ss)
+     * - supply power (mW)
+       - 7.72
+       -
+       - 7.77
+       -
+     * - function gain (dB)
+       - 10.11
+       - 9.65 (ss)
+       - 9.88
+       - 9.44 (ss)
+     * - servo phase margin (deg)
+       - 65.3
+       - 56.7 (ff)
+       - 64.5
+       - 56.1 (ff)
+     * - start-up (us)
+       - 4.41
+       - 6.90 (ss)
+       - 4.45
+       - 6.96 (ss)
+     * - transistor IIP3 (dBm)
+       - +3.96
+       - +2.07 (ss)
+       - +4.34
+       - +2.44 (ss)
+     * - x at 4 GHz
+       - 0.756
+       - 0.690 (ff)
+       - 0.749
+       - 0.685 (ff)
+     * - OTA gain (dB)
+       - 36.2
+       - 34.8 (sf)
+       - 36.2
+       - 34.8 (sf)
+     * - bias headroom (mV)
+       - 229
+       - 124 (fs)
+       - 229
+       - 124 (fs)
 
 Core and measurement
 --------------------

@@ -285,8 +285,10 @@ in the design or its benches, and each has its covering test or run.
      - startup prints the run's length as settle_us when the drain never
        settles, the noise fault is a decimal slip in Cdc that moves NF by
        itself, and each patch says what it does.
-     - The faults servo_inputs_swapped (startup), ota_output_cut (s21) and
-       cdc_decimal_slip (nf) in signoff/penrix.toml.
+     - The faults servo_inputs_swapped (startup, swapped in the schematic
+       and the layout alike, so that the extraction still matches),
+       shunt_coil_on_drain (voids sparam, s21) and cdc_decimal_slip (nf) in
+       signoff/penrix.toml, all caught in CI.
    * - R3.7
      - The two-tone extractor had no settling check.
      - minor
