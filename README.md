@@ -61,7 +61,8 @@ tone.
 
 The three model rows are open in signoff/pending. `make signoff` ends with
 SIGNOFF PASS for penrix_core and SIGNOFF OPEN for penrix, whose only failing
-items are those three rows. Its wall time on 8 cores was 1658 s.
+items are those three rows. Its wall time on 8 cores was 1658 s, and a whole
+`.ci/run` on a clean clone took 1511 s.
 
 The project's own rows hold the plan's budgets and the review's covering
 runs, on the extracted core at every corner (mismatch rows over 20
