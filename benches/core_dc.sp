@@ -1,6 +1,5 @@
 core_dc: per-device derivatives of the rf pair at its closed-loop operating point
 
-
 * the supply sits straight on vdd so that mp's source stays put in its sweep
 vsupply vdd 0 dc {vdd}
 iref vdd iref dc 100u

@@ -389,10 +389,8 @@ def dummy(part, span):
 
 # servo input pair, ABBA
 
-def input_pair(x, y):
-    cell = pcell("pmos", w=um(MIN["w"] / 2), l=um(MIN["l"]), ng=1)
+def abba_row(cell, left, y, gap, drains):
     spans = [(0.06, 0.30), (0.38, 0.62), (0.70, 0.94)]
-    left = x + 1.6
     parts = []
     for name in "DABBAD":
         part = place_active(cell, left, y)
@@ -400,11 +398,17 @@ def input_pair(x, y):
         if name == "D":
             dummy(part, spans[0])
         else:
-            rails(part, spans, [0, 1 if name == "A" else 2])
-        left = outline(part).right + 0.62
+            rails(part, spans, [0, drains[name]])
+        left = outline(part).right + gap
     area = hull(*(outline(p) for _, p in parts))
-    tail, mir, ota = (box("Metal2", area.left, area.bottom + a * area.height(), area.right, area.bottom + b * area.height())
-                      for a, b in spans)
+    bars = [box("Metal2", area.left, area.bottom + a * area.height(), area.right, area.bottom + b * area.height())
+            for a, b in spans]
+    return parts, area, bars
+
+
+def input_pair(x, y):
+    cell = pcell("pmos", w=um(MIN["w"] / 2), l=um(MIN["l"]), ng=1)
+    parts, area, (tail, mir, ota) = abba_row(cell, x + 1.6, y, 0.62, {"A": 1, "B": 2})
     sense = hull(*(gate_bar(p, [0], True) for n, p in parts if n == "A"))
     ref = hull(*(gate_bar(p, [0], False) for n, p in parts if n == "B"))
     box("Metal1", sense.left, sense.bottom, sense.right, sense.top)
@@ -423,19 +427,7 @@ def input_pair(x, y):
 
 def mirror_load(x, y):
     cell = pcell("nmos", w=um(MLOAD["w"] / 2), l=um(MLOAD["l"]), ng=1)
-    spans = [(0.06, 0.30), (0.38, 0.62), (0.70, 0.94)]
-    left, parts = x, []
-    for name in "DABBAD":
-        part = place_active(cell, left, y + 1.6)
-        parts.append((name, part))
-        if name == "D":
-            dummy(part, spans[0])
-        else:
-            rails(part, spans, [0, 1 if name == "A" else 2])
-        left = outline(part).right + 0.6
-    area = hull(*(outline(p) for _, p in parts))
-    vss, mir, ota = (box("Metal2", area.left, area.bottom + a * area.height(), area.right, area.bottom + b * area.height())
-                     for a, b in spans)
+    parts, area, (vss, mir, ota) = abba_row(cell, x, y + 1.6, 0.6, {"A": 1, "B": 2})
     gate = hull(*(gate_bar(p, [0], True) for n, p in parts if n != "D"))
     box("Metal1", gate.left, gate.bottom, gate.right, gate.top)
     ptap = tie("ptap1", area.left, y, area.right, y + 1.0)
