@@ -3,9 +3,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup netlist test signoff plots crossings extract clean
+.PHONY: all setup netlist model test signoff plots crossings extract clean
 
-all: netlist
+all: netlist model
 
 setup: build/.setup
 
@@ -21,11 +21,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc xschem/coil.sym | build/.set
 	cd xschem && $(XSCHEM) -o ../build/netlist $*.sch
 	@test -s $@ && grep -q '^.subckt $*' $@
 
-test: netlist
+# the core's verilog-a model, which every bench of penrix.toml loads
+model: build/model/lna_core.osdi
+
+build/model/lna_core.osdi: model/lna_core.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+test: netlist model
 	python3 -m pytest -q tests
 
 # both configurations run whole; the second runs even when the first fails
-signoff: netlist gds extract
+signoff: netlist model gds extract
 	status=0; \
 	signoff run signoff/penrix_core.toml || status=$$?; \
 	signoff run signoff/penrix.toml || status=$$?; \
@@ -41,8 +48,16 @@ build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_
 crossings: netlist gds extract
 	python3 scripts/crossings.py
 
+# datasheet plots from a signoff run's spec folder and the model's sweeps
+RUN ?= build/signoff/penrix/spec
+SWEEPS ?= build/sweeps
+
 plots: build/.setup
-	PYTHONPATH=. python3 scripts/plot_sparam.py build/signoff/penrix/spec/sparam doc/plots/sparam.png
+	PYTHONPATH=. python3 scripts/plot_sparam.py $(RUN) doc/plots/sparam.png
+	PYTHONPATH=. python3 scripts/plot_noise.py $(RUN) doc/plots/noise.png
+	PYTHONPATH=. python3 scripts/plot_startup.py $(RUN) doc/plots/startup.png
+	PYTHONPATH=. python3 scripts/plot_twotone.py $(RUN) $(SWEEPS) doc/plots/twotone.png
+	PYTHONPATH=. python3 scripts/plot_iip3_histogram.py $(RUN) doc/plots/iip3_histogram.png
 	$(MAKE) -s gds && python3 scripts/plot_layout.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 
 clean:
@@ -62,3 +77,13 @@ build/gds/lna_core.gds: layout/lna_core.py
 
 build/netlist/lna_core.spice: $(CORE_PARTS:%=build/netlist/%.spice) spice/lna_core.spice
 	cat $^ > $@
+
+# error budget of nf and iip3 at 4 GHz from the model bench's records
+WORST ?= ss
+SPEC_RUN := build/signoff/penrix/spec
+
+.PHONY: budget
+
+budget:
+	python3 -m penrix.budget $(SPEC_RUN)/model/tt/budget.txt $(SPEC_RUN)/model/$(WORST)/budget.txt \
+		--worst-corner $(WORST) --run $(SPEC_RUN) --core-view extracted --output doc/error_budget.rst

@@ -29,11 +29,11 @@ rsn_hold sn_set sn 1e12
 set num_threads=1
 set wr_singlescale
 
-* operating point guard
+* operating point guard; gp carries no dc current, so it reads the ota output
 op
 let vsup = v(vdd)
 let drain_offset_mv = 1000*(v(out) - vsup/2)
-let ota_headroom_mv = 1000*min(v(xcore.xservo.ota), vsup - v(xcore.xservo.ota))
+let ota_headroom_mv = 1000*min(v(gp), vsup - v(gp))
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
 

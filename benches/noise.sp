@@ -43,6 +43,15 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   else
     echo "rppd silent: rd makes no noise, so nf_db is not printed"
   end
+
+  * nf record for the datasheet, 2 to 7 GHz in 50 MHz steps, same formula as above.
+  * noise leaves its integrated plot current, so step back to the spectrum
+  noise v(rfout) vsource lin 101 2e9 7e9
+  setplot previous
+  let sweep_gain_squared = (onoise_spectrum/inoise_spectrum)^2
+  let sweep_source_noise = 4*1.380649e-23*290*50*sweep_gain_squared
+  let nf_sweep_db = 10*log10(1 + onoise_spectrum^2/sweep_source_noise)
+  wrdata nf_sweep.txt nf_sweep_db
 else
   echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
 end

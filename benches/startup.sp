@@ -92,4 +92,11 @@ if abs(drain_offset) le 30*$vnom & headroom ge 50
 else
   echo "operating point off: drain $&drain_offset mV from vdd/2, ota $&headroom mV from a rail"
 end
+
+* start-up record for the datasheet, on an even time grid. it is written last,
+* because linearize leaves its own plot current
+setplot tran1
+linearize v(sup) v(xdut.out) v(xdut.gp)
+set wr_singlescale
+wrdata startup.txt v(sup) v(xdut.out) v(xdut.gp)
 .endc

@@ -19,8 +19,11 @@ DRAIN_ORDER = 3
 HELD_TOLERANCE = 0.005
 
 
-def fit_device(gate, drain, current, gate0, drain0, pmos=False):
-    """Return Taylor coefficients of one device about (gate0, drain0)."""
+def fit_device(gate, drain, current, gate0, drain0, pmos=False, full=False):
+    """Return Taylor coefficients of one device about (gate0, drain0).
+
+    With full, every term (gate order, drain order) of the fit is returned.
+    """
     gate = np.asarray(gate, float)
     drain = np.asarray(drain, float)
     current = np.asarray(current, float)
@@ -38,6 +41,8 @@ def fit_device(gate, drain, current, gate0, drain0, pmos=False):
     matrix = np.column_stack([u ** p * w ** q for p, q in terms])
     coeffs, *_ = np.linalg.lstsq(matrix, current, rcond=None)
     table = dict(zip(terms, coeffs))
+    if full:
+        return table
     return {
         "g1": table[(1, 0)],
         "g2": table[(2, 0)],

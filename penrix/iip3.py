@@ -205,6 +205,29 @@ def two_tone(times, values, f1, f2, pin_dbm, periods=2, resistance=LOAD_OHMS):
     )
 
 
+def product_lines_dbm(path, f1, f2, periods=2, resistance=LOAD_OHMS):
+    """Output power of the tones and of the IM3 and IM2 products, with no floor check.
+
+    Meant for the model's own floor run and for comparing products that may
+    sit near the floor; intercepts come from extract alone.
+    """
+    times, values = read_record(path)
+    f_low, f_high = sorted((f1, f2))
+    require_two_periods(periods)
+    times, values = window(times, values, common_period(f_low, f_high), periods)
+    check_settled(times, values, periods, (f_low, f_high))
+    frequencies = {
+        "fund_low": f_low,
+        "fund_high": f_high,
+        "im3_low": 2 * f_low - f_high,
+        "im3_high": 2 * f_high - f_low,
+        "im2_difference": f_high - f_low,
+        "im2_sum": f_low + f_high,
+    }
+    return {name: dbm(line(times, values, frequency), resistance) if abs(line(times, values, frequency)) > 0
+            else -math.inf for name, frequency in frequencies.items()}
+
+
 def extract(path, f1, f2, pin_dbm, periods=2, resistance=LOAD_OHMS):
     times, values = read_record(path)
     try:

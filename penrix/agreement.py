@@ -1,0 +1,84 @@
+"""The agreement bench: the model's two-tone against the transistor two-tone of
+the extracted amplifier, its S-parameters against the transistors', and the
+model's own numerical floor, all at one corner."""
+
+import sys
+
+from penrix.iip3 import extract, im3_slope, product_lines_dbm
+from penrix.model import (BenchError, NONLINEAR, compose, environment, figures, fit_core,
+                          simulate, two_tone, write_card)
+from penrix.records import RecordError
+from penrix.twotone import read_levels
+
+
+def transistor_two_tone(setting):
+    folder = setting["folder"] / "transistor"
+    folder.mkdir(exist_ok=True)
+    simulate(folder, compose(folder, "twotone", "benches/twotone.sp", setting))
+    (f1, f2), periods, records = read_levels(folder)
+    results = sorted((extract(path, f1, f2, pin, periods) for pin, path in records),
+                     key=lambda result: result.pin_dbm, reverse=True)
+    return results, im3_slope(*results), dict(records), (f1, f2, periods)
+
+
+def model_records(setting):
+    (f1, f2), periods, records = read_levels(setting["folder"] / "model")
+    return dict(records)
+
+
+def main():
+    setting = environment()
+    folder = setting["folder"]
+    parameters, rms = fit_core(setting)
+    card = write_card(folder, "model_params.spice", parameters)
+    floor_card = write_card(folder, "model_params_floor.spice", parameters, NONLINEAR)
+
+    (model_upper, _), model_slope, values = two_tone(setting, card, "model")
+    (transistor_upper, _), transistor_slope, transistor, (f1, f2, periods) = transistor_two_tone(setting)
+    floor_folder = folder / "floor"
+    floor_folder.mkdir(exist_ok=True)
+    simulate(floor_folder, compose(floor_folder, "model_twotone", "benches/model_twotone.sp",
+                                   setting, [floor_card]))
+    floor_records = dict(read_levels(floor_folder)[2])
+    model = model_records(setting)
+
+    sparam_folder = folder / "sparam"
+    sparam_folder.mkdir(exist_ok=True)
+    sparam = figures(simulate(sparam_folder, compose(sparam_folder, "model_sparam",
+                                                       "benches/model_sparam.sp", setting, [card])))
+
+    difference = model_upper.iip3_dbm - transistor_upper.iip3_dbm
+    print(f"iip3_error_db = {abs(difference):.3f}")
+    print(f"iip3_difference_db = {difference:.3f}")
+    print(f"model_iip3_dbm = {model_upper.iip3_dbm:.3f}")
+    print(f"transistor_iip3_dbm = {transistor_upper.iip3_dbm:.3f}")
+    print(f"model_im3_slope = {model_slope.worst:.3f}")
+    print(f"transistor_im3_slope = {transistor_slope.worst:.3f}")
+    print(f"fit_error_pct = {100 * rms:.3f}")
+
+    # products of the upper level, model against transistors
+    level = max(model)
+    real = product_lines_dbm(model[level], f1, f2, periods)
+    measured = product_lines_dbm(transistor[level], f1, f2, periods)
+    floor = product_lines_dbm(floor_records[level], f1, f2, periods)
+    floor_margin = min(real["im3_low"] - floor["im3_low"], real["im3_high"] - floor["im3_high"])
+    print(f"im3_floor_margin_db = {floor_margin:.2f}")
+    print(f"im3_floor_dbm = {max(floor['im3_low'], floor['im3_high']):.2f}")
+    for name in ("im2_difference", "im2_sum"):
+        print(f"model_{name}_dbm = {real[name]:.2f}")
+        print(f"transistor_{name}_dbm = {measured[name]:.2f}")
+        print(f"{name}_error_db = {real[name] - measured[name]:.2f}")
+
+    for name in ("s21_error_db", "s11_error_db", "s21_band_error_db", "s11_band_error_db"):
+        if name not in sparam:
+            raise BenchError(f"model_sparam printed no {name}")
+        print(f"{name} = {sparam[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, RecordError, OSError, ValueError, KeyError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,10 @@
+* whole amplifier with the core's model in place of the drawn core; cp and cc
+* are the kit's capacitors at the sizes of rf_pair, and lna_core_fit is the
+* .model that the model bench writes for its corner or sample
+.subckt penrix_model rfin rfout vdd vss
+xin rfin gn sn vss input_match
+xcc gn gp cap_cmim w=23e-6 l=23e-6 m=1
+xcp gn sn cap_cmim w=5e-6 l=5e-6 m=1
+ncore gn sn gp out vdd vss lna_core_fit
+xout out rfout vss output_match
+.ends
