@@ -87,3 +87,29 @@ SPEC_RUN := build/signoff/penrix/spec
 budget:
 	python3 -m penrix.budget $(SPEC_RUN)/model/tt/budget.txt $(SPEC_RUN)/model/$(WORST)/budget.txt \
 		--worst-corner $(WORST) --run $(SPEC_RUN) --core-view extracted --output doc/error_budget.rst
+
+# long sweeps on the model at tt, ss and sf and the agreement bench at ss and sf,
+# outside CI. Both sims get folders of their own, so that another sim of the same
+# bench cannot empty them mid-run
+SWEEP_RUNS := build/sweeps/signoff
+
+.PHONY: sweeps
+
+sweeps: netlist model extract
+	signoff sim signoff/penrix.toml model --corner tt,ss,sf --samples 0 -j 3 --out $(SWEEP_RUNS)/model
+	for corner in tt ss sf; do \
+		mkdir -p build/sweeps/$$corner && \
+		for name in model_params header cells; do \
+			cp $(SWEEP_RUNS)/model/spec/model/$$corner/$$name.spice build/sweeps/$$corner/ || exit 1; \
+		done; \
+	done
+# sim exits non-zero when a row misses its limit, but at ss and sf these rows are
+# records. penrix.sweeps reads the four figures back and records a missing one as a failure
+	-signoff sim signoff/penrix.toml agreement --corner ss,sf --samples 0 -j 2 --out $(SWEEP_RUNS)/agreement
+	python3 -m penrix.sweeps
+
+# the datasheet's table of electrical characteristics from a signoff run
+.PHONY: datasheet
+
+datasheet:
+	python3 scripts/datasheet_table.py signoff/penrix.limits.toml $(RUN) doc/datasheet_table.rst

@@ -264,6 +264,71 @@ Schematic against the extracted core
        - 229
        - 124 (fs)
 
+Model of the core
+-----------------
+
+Far root of the cubic
+  With the transistor amplifier and the model in one deck, the operating
+  point put the model's drain at -9.6 V, where the fitted cubic balances
+  again. The higher-order terms of each device now level off beyond 0.35 V
+  from the operating point (a tanh knee of 0.25 V), while the constant and
+  linear terms stay unbounded. The fit covers 0.1 V either side, and the
+  two-tone at -30 dBm moves the gate by about 30 mV, so the knee changes no
+  figure.
+
+Fit steps out of range
+  At tt and sf, 8 of the 100 mismatch samples of a `signoff sim` of the
+  model bench at every corner stopped with a math range error, because a
+  long Levenberg-Marquardt step put a log-scaled parameter out of the range
+  of exp. Such a trial now counts as worse and the damping grows. All 40
+  samples at tt and sf then ran.
+
+Body effect of Mn
+  The first fit had no bulk transconductance and read 37.8 mS at sn where
+  the extracted core gives 42.0 mS at tt, because Mn's bulk is vss and its
+  source is sn. The model holds gmb_n (4.2 mS at tt) with its own delay.
+
+Supply decoupling as one RC
+  With the decoupling as one series RC, the model's S21 was 0.37 dB under
+  the extracted amplifier's at 3.1 GHz (agreement at tt). The supply pin's
+  real part was 0.71 ohm against 0.64 ohm at 3 GHz, which degenerates Mp.
+  The model now has two series RC branches at vdd and a series RC from the
+  drain to vss for the substrate loss, and the fit's rms error fell from
+  1.1% to 0.17% of the diagonal admittances.
+
+Contribution dropped by OpenVAF
+  Mp's Cgs was written as ``I(gip, vdd) <+ cgs_p*ddt(V(gip, vdd))`` while
+  its current probes ``V(vdd, gip)``. The compiled model left that
+  contribution out (about 100 fF at gp), so the fit of the other parameters
+  made up for it and S11 stayed 0.44 dB off. The contribution is now written
+  in the probe's sense, and tests/test_model_va.py compares the compiled
+  model's five-port admittance with the fit's own to 1e-6.
+
+Noise plot names
+  ``setplot noise1`` named an AC plot inside the sign-off's environment, so
+  core_ac wrote the wrong vectors. The deck prints the noise plot right after
+  each analysis, while it is the current plot.
+
+Model fault
+  A design slip that fails the iip3 row on its figure was searched for in
+  `signoff sim` runs of the model bench: a tenfold slip of Cbyp, Cout, Ld,
+  L2 (both ways), Rd, Lin, Ls and Cin, Cout entered in nm instead of um, a
+  tenfold lower bias current, Cc a tenth of its size or on sn, Mn's Cgs to
+  vss and Mp's gate voltage taken with the wrong sign. The lowest was
+  -5.8 dBm at ss (Cout in nm), because the intercept is referred to the
+  source and every slip that raises the distortion also lowers the gain
+  before it. The planted fault is therefore a slip in the model's own
+  two-tone source: the level converted with 10^(p/20), which drives each
+  tone 15 dB hot while the extractor takes the nominal level.
+
+Cubic at the gate
+  The pair's cubic referred to the gate by hand, 4/3 abs(G1/G3) with the
+  gates' phase from AC, gives +8.6 dBm at tt against +12.3 dBm from the
+  model with its g2 and drain terms at zero, because the IM3 current also
+  flows through Ls and feeds back. The error budget therefore takes the
+  core's part from the model run, and the model bench prints the hand figure
+  as gate_cubic_dbm beside it.
+
 Core and measurement
 --------------------
 

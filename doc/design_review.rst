@@ -29,7 +29,7 @@ run still to come is also listed in signoff/pending.
      - servo_loop, loop broken at the OTA output ahead of the gp feed with
        Cc, the gn feed and both networks in place. Prints the margins, the
        crossover and the pole proxies. Runs at every corner in CI. The
-       crossings outside CI are still to come.
+       crossings outside CI are in doc/crossings.rst (make crossings).
    * - DR2
      - At fs, -40 C, 1.08 V Mp's gate must sit near 0.2 V, below the tail
        node of an NMOS-input OTA, so the OTA rails and Mp starves.
@@ -46,8 +46,9 @@ run still to come is also listed in signoff/pending.
      - Drain load of about 60 ohm, tones at -30 and -36 dBm with the slope
        checked, model with drain-voltage and cross terms.
      - twotone at both levels prints iip3_dbm and im3_slope at every
-       corner. core_dc already fits drain and cross terms. The model and
-       the agreement runs at ss and sf are still to come.
+       corner. core_dc fits the drain and cross terms, the model bench
+       carries them at every corner, and make sweeps runs the agreement
+       check at ss and sf (doc/sweeps.rst).
    * - DR4
      - Only Mn sits on Ls, so the gates differ in phase and only the
        difference-frequency product cancels. A sweep of both gates together
@@ -57,15 +58,19 @@ run still to come is also listed in signoff/pending.
        at sn and Mp at its own supply feed, and prints per-device g1, g2,
        g3 and the pair's net g2 at the difference frequency.
      - core_dc at every corner in CI, and unit tests of the fit with
-       unequal per-device coefficients in both orders. The comparison of
-       model and transistors for IM2 and HD2 is still to come.
+       unequal per-device coefficients in both orders. The agreement bench
+       at tt in CI prints the model's and the transistors' second-order
+       products at 200 MHz and 8 GHz and their differences.
    * - DR5
      - The AC bench of the core contains Cp and Cc, which also sit outside
        the model, so they would count twice and move the input resonance.
      - serious
      - Subtract the admittance of Cp and Cc at that corner before fitting.
-     - Still to come with the model (S11 and S21 of the model within 0.3 dB
-       of sparam).
+     - core_ac measures Cp and Cc alone at the same corner and the fit
+       takes them out. The agreement bench at tt in CI holds S21 and S11 of
+       the model with its outside parts within 0.3 dB of the extracted
+       amplifier at 3.1, 4 and 4.85 GHz (own rows model_s21 and
+       model_s11).
    * - DR6
      - With Ls sized from gm_n Ls / Ct the real part of Z(gn) is negative
        from 1 to 2.6 GHz, because Mp's Cgs through Cc and the Miller Cgd
@@ -97,7 +102,9 @@ run still to come is also listed in signoff/pending.
        go unjudged.
      - serious
      - A second configuration of kind analog for lna_core.
-     - Still to come with the layout.
+     - signoff/penrix_core.toml of kind analog: DRC, LVS, extraction and
+       core_startup in CI, with the layout fault layout_drain_via caught by
+       lvs.
    * - DR10
      - 35 to 41 pF of undamped decoupling with the 1 nH feed resonates near
        0.8 GHz with a peak of about 50 ohm.
@@ -110,15 +117,16 @@ run still to come is also listed in signoff/pending.
        window at 1.08 V.
      - minor
      - OTA DC gain of at least 34 dB, drain error budgeted at 1% of vdd.
-     - startup prints drain_error_mv at every corner. The 20-sample
-       mismatch run is still to come.
+     - startup prints drain_error_mv at every corner, and the own row
+       drain_error_mismatch holds it over 20 samples at tt in CI.
    * - DR12
      - At the default reltol, solver error sits near the IM3 level.
      - minor
      - reltol at most 1e-5, steps of at most 2 ps, whole periods, and a
        floor run.
-     - twotone runs with those settings. The floor run on the model is
-       still to come.
+     - twotone and the model's two-tone run with those settings. The agreement
+       bench runs the model with every second- and third-order term at zero at
+       tt in CI (own row model_floor, IM3 at least 30 dB under the real run).
 
    * - DR13
      - In Magic's finger form every RF finger is its own ng=1 device, which
@@ -201,8 +209,9 @@ against the design as built.
      - gp is a port of lna_core, to be labelled in the layout. The model is
        to be fitted from the two-port admittance at gn and gp about the
        closed-loop operating point of the same corner or sample.
-     - core_dc already holds gp through that port. The two-port fit is
-       still to come with the model.
+     - core_ac holds gn, sn, gp, out and vdd as ports about the closed-loop
+       operating point, and the model bench fits the five-port admittance at
+       every corner and mismatch sample in CI.
    * - R2.3
      - With tones at 3.9 and 4.1 GHz the record repeats every 10 ns, not
        every 5 ns, so a window of whole 5 ns periods puts every line between
@@ -210,8 +219,8 @@ against the design as built.
      - serious
      - The extractor takes its window as a whole number of periods of the
        tones' greatest common divisor (10 ns here).
-     - Unit tests of the extractor. The model and agreement commands,
-       still to come, will use the same extractor.
+     - Unit tests of the extractor. The model and agreement commands use the
+       same extractor.
    * - R2.4
      - The plan's output network (Ld with a bypass, Cout, L2) leaves the
        core's Rollett K below 1 in band, because the pair's feedback

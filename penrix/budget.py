@@ -333,10 +333,11 @@ def page(corners, paths, core_view):
         "",
         "The model amplifier's output noise at 4 GHz is grouped by the stage whose"
         " sources made it and combined with Friis' formula over available gains (the"
-        " last stage's gain does not enter it), and IIP3, referred to the available"
-        " source power per tone, is the core's gate intercept referred back through the"
-        " input network's step-up plus the shift that the output match's drain terms"
-        " bring to the model's two-tone.",
+        " last stage's gain does not enter it).",
+        "IIP3, referred to the available source power per tone, is the core's cubic"
+        " intercept at its gate referred back through the input network's step-up, plus"
+        " the shifts that the pair's second-order terms and the drain terms (set by the"
+        " output match's load) bring to the model's two-tone.",
         f"Both sums come from the Verilog-A model, and each must close within {CLOSURE_DB:g} dB"
         f" on the transistor bench of the same corner on the {core_view} core.",
         "",

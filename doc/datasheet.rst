@@ -1,0 +1,261 @@
+Penrix low-noise amplifier
+==========================
+
+Penrix is a low-noise amplifier IP for the receiver of a UWB radar presence
+sensor. It covers 3.1 to 4.85 GHz on IHP SG13G2 with sg13_lv devices, from
+1.08 to 1.32 V and -40 to 85 C. Its main figure is the input IIP3 at the
+worst corner, so linearity comes before gain.
+
+The core is a complementary current-reuse common-source stage. Mn and Mp are
+the kit's RF devices and share the drain, Mp's gate takes the RF input
+through the coupling capacitor Cc, and a shunt capacitor Cp sits across Mn's
+gate-source. The signal currents of the two devices add and their
+second-order currents cancel at the difference frequency. A band-pass input
+network (Lin, Cin, Cdc, L1, Ls) matches the source, and an output network
+(Ld with its damping resistor Rd and bypass Cbyp, Cout, L2) matches 50 ohm.
+A replica of Mn's fingers takes the reference current and sets Mn's gate
+through an rppd feed, and a five-transistor OTA servo drives Mp's gate to
+hold the shared drain at vdd/2. The drawn core (lna_core) holds the pair,
+the bias, the servo and the decoupling. The coils stay outside it.
+
+Every figure on this page comes from one ``make signoff`` run at commit
+5333633 on 2026-12-23 (``signoff run signoff/penrix.toml``, SIGNOFF PASS),
+unless the row names another run. The amplifier's rows run on the project's
+extraction of the drawn lna_core inside penrix_lna, with the input and
+output networks and the coils as schematics. Rows marked model run on the
+core's Verilog-A model fitted from the extracted core of the same corner or
+mismatch sample.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Condition
+   * - rfin
+     - input
+     - 50 ohm source, DC at 0 V through Lin
+   * - rfout
+     - output
+     - 50 ohm load, DC blocked by Cout
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, fed in every bench through 0.5 ohm and 1 nH
+   * - vss
+     - ground
+     - 0 V, substrate and RF ground
+   * - iref
+     - input
+     - 100 uA sunk into the IP, modelled with 1 Mohm in parallel
+
+The drawn core lna_core has the ports gn, sn, gp, out, iref, vdd and vss.
+gn, sn and out connect to the input and output networks, and gp is brought
+out so that the pair can be swept and its gate admittance measured.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ff
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - sf
+     - sf
+     - 1.08
+     - 85
+     - typical
+   * - fs
+     - fs
+     - 1.08
+     - -40
+     - typical
+
+Mismatch runs take 20 fixed-seed samples at tt.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification, with the least, typical
+(tt) and greatest value over its corners or samples. IIP3 is referred to the
+available source power per tone, with tones at 3.9 and 4.1 GHz.
+
+.. include:: datasheet_table.rst
+
+The table is written by ``python3 scripts/datasheet_table.py
+signoff/penrix.limits.toml build/signoff/penrix/spec doc/datasheet_table.rst``
+from the run's values.csv.
+
+.. image:: plots/sparam.png
+
+.. image:: plots/noise.png
+
+Linearity and the model
+-----------------------
+
+The model (model/lna_core.va) holds, for each device of the pair, a drain
+current that is a cubic in its own gate-source voltage with drain-voltage
+and cross terms up to third order, about the closed-loop operating point of
+its corner or sample. It also holds each device's gate resistance, Cgs, Cgd
+and Cds, Mn's body effect, the transconductance delays, the bias feeds at
+both gates, the drain's substrate loss and the decoupling, and the drain,
+gate-resistance and feed noise. Cp, Cc, Ls, the coils and both networks stay
+outside it. At each corner and sample the model bench runs core_dc (a
+two-dimensional DC sweep of each device with the other gate held) and
+core_ac (the five-port admittance and short-circuit noise of the held core
+at gn, sn, gp, out and vdd, with Cp and Cc measured alone and taken out),
+fits the model, and runs the two-tone of the amplifier on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check at tt (agreement bench)
+     - Result
+     - Bound
+   * - IIP3, model against the transistor two-tone of the extracted amplifier
+     - +4.38 against +4.34 dBm, 0.04 dB apart
+     - at most 2 dB
+   * - S21 of the model amplifier against the extracted amplifier at 3.1, 4 and 4.85 GHz
+     - 0.03 dB
+     - at most 0.3 dB
+   * - S11, same frequencies
+     - 0.17 dB
+     - at most 0.3 dB
+   * - IM3 of the model with every second- and third-order term at zero
+     - -187.4 dBm, 96.9 dB under the real run at -30 dBm per tone
+     - at least 30 dB under
+   * - second-order products at 200 MHz and 8 GHz, model less transistors
+     - -1.3 dB and +0.9 dB
+     - printed
+   * - rms error of the admittance fit, relative to the diagonal
+     - 0.17%
+     - printed
+
+The same comparison at ss and sf, run by ``make sweeps`` (doc/sweeps.rst),
+puts the model 0.01 dB and 0.03 dB from the transistors.
+
+.. image:: plots/twotone.png
+
+The long sweeps on the model are in doc/sweeps.rst. At tt the IIP3 stays
+within 0.1 dB from -45 to -20 dBm per tone with an IM3 slope of 3.00, and
+falls from +4.8 to +3.9 dBm as the tone spacing grows from 20 to 400 MHz.
+The model's input P1dB at 4 GHz is -4.9 dBm against -6.6 dBm on the
+transistors, so the model's compression and blocker figures, which sit at
+gate swings the transistors were not compared at, are not claimed here.
+
+Mismatch
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity, 20 samples at tt
+     - Least
+     - Greatest
+     - Bound
+   * - IIP3 on the model
+     - +4.18 dBm
+     - +4.46 dBm
+     - at least -6 dBm
+   * - IIP3 of the transistor two-tone
+     - +4.12 dBm
+     - +4.43 dBm
+     - at least -1 dBm (own row)
+   * - settled drain against vdd/2
+     - +0.45 mV
+     - +6.31 mV
+     - within 12 mV (own row)
+   * - net difference-frequency g2 against Mn's alone
+     - -25.8 dB
+     - -14.8 dB
+     - at most -6 dB (own row)
+
+.. image:: plots/iip3_histogram.png
+
+Error budget
+------------
+
+doc/error_budget.rst splits NF and IIP3 at 4 GHz among the input network,
+the core and the output network at tt and ss, from the model bench's records
+of the same run. Both close on the transistor benches within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part at tt
+     - NF
+     - IIP3
+   * - input network
+     - 0.98 dB, 26% of the excess noise
+     - +2.54 dB (the gate sees 0.75 of the source emf)
+   * - core, cubic of the pair
+     - 72% of the excess noise
+     - +9.54 dBm at the gate
+   * - core, second-order products of the pair
+     -
+     - -2.24 dB
+   * - output match, through the drain swing
+     - 2% of the excess noise
+     - -5.46 dB
+   * - sum against the bench
+     - 2.99 against 3.03 dB
+     - +4.38 against +4.34 dBm
+
+Start-up and the servo
+----------------------
+
+The servo holds the shared drain at vdd/2 with a crossover of 0.59 to
+1.60 MHz. Its phase margin is at least 56.1 deg and its gain margin at least
+23.3 dB (ff). From the end of a supply ramp the drain settles within 2% of
+vdd around vdd/2 in at most 6.96 us (ss), and in at most 11.1 us (ss) when
+the reference current arrives 5 us after the ramp.
+
+.. image:: plots/startup.png
+
+Layout
+------
+
+lna_core is drawn by layout/lna_core.py from the kit's PCells, 220 by 220 um
+(48523 um^2). It has zero DRC errors and an LVS match of 33 devices and 7
+ports (``signoff run signoff/penrix_core.toml``, SIGNOFF PASS, same run).
+
+.. image:: plots/lna_core_layout.png
+
+Application notes
+-----------------
+
+- The coils are lumped models with a Q of 10 at 4 GHz and stay outside the
+  drawn core. Coils of lower Q lower S21 and raise NF, mostly through L1 and
+  Lin, which carry 26% of the excess noise at tt.
+- The benches feed vdd through 0.5 ohm and 1 nH. The core's damped
+  decoupling keeps the supply impedance at most 1.24 ohm in band and 4.95
+  ohm up to 20 GHz with that feed. A supply with more inductance needs its
+  own decoupling at the IP.
+- The reference current sets the core current at 62 times iref (6.34 mA at
+  tt, within +4.4% of that ratio at every corner). The servo starts only
+  once iref is present.
+- IIP3 figures are referred to the available source power per tone of a
+  50 ohm source, not to the power delivered into the amplifier's input.
+- The release holds no logic. The gain-step bypass and its control come
+  with the next release.
