@@ -2,28 +2,9 @@
 the extracted amplifier, its S-parameters against the transistors', and the
 model's own numerical floor, all at one corner."""
 
-import sys
-
-from penrix.iip3 import extract, im3_slope, product_lines_dbm
-from penrix.model import (BenchError, NONLINEAR, compose, environment, figures, fit_core,
-                          simulate, two_tone, write_card)
-from penrix.records import RecordError
-from penrix.twotone import read_levels
-
-
-def transistor_two_tone(setting):
-    folder = setting["folder"] / "transistor"
-    folder.mkdir(exist_ok=True)
-    simulate(folder, compose(folder, "twotone", "benches/twotone.sp", setting))
-    (f1, f2), periods, records = read_levels(folder)
-    results = sorted((extract(path, f1, f2, pin, periods) for pin, path in records),
-                     key=lambda result: result.pin_dbm, reverse=True)
-    return results, im3_slope(*results), dict(records), (f1, f2, periods)
-
-
-def model_records(setting):
-    (f1, f2), periods, records = read_levels(setting["folder"] / "model")
-    return dict(records)
+from penrix.iip3 import product_lines_dbm
+from penrix.model import (BenchError, NONLINEAR, compose, environment, figures, fit_core, run_command,
+                          simulate, two_tone, two_tone_records, write_card)
 
 
 def main():
@@ -33,14 +14,11 @@ def main():
     card = write_card(folder, "model_params.spice", parameters)
     floor_card = write_card(folder, "model_params_floor.spice", parameters, NONLINEAR)
 
-    (model_upper, _), model_slope, values = two_tone(setting, card, "model")
-    (transistor_upper, _), transistor_slope, transistor, (f1, f2, periods) = transistor_two_tone(setting)
-    floor_folder = folder / "floor"
-    floor_folder.mkdir(exist_ok=True)
-    simulate(floor_folder, compose(floor_folder, "model_twotone", "benches/model_twotone.sp",
-                                   setting, [floor_card]))
-    floor_records = dict(read_levels(floor_folder)[2])
-    model = model_records(setting)
+    (model_upper, _), model_slope, _, (f1, f2, periods), model = two_tone(
+        setting, "model", includes=[card])
+    (transistor_upper, _), transistor_slope, _, _, transistor = two_tone(
+        setting, "transistor", "benches/twotone.sp")
+    _, _, floor_records = two_tone_records(setting, "floor", includes=[floor_card])
 
     sparam_folder = folder / "sparam"
     sparam_folder.mkdir(exist_ok=True)
@@ -77,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, RecordError, OSError, ValueError, KeyError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "agreement")

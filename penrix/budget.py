@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from penrix.records import RecordError
+from penrix.records import RecordError, read_figures
 
 CLOSURE_DB = 0.3
 STAGES = ("input network", "core", "output network")
@@ -159,29 +159,7 @@ def read_budget(path):
 
 def read_log_figure(path, name):
     """The one `name = number` line of a bench log."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError as error:
-        raise RecordError(f"{path} is missing") from error
-    except (IsADirectoryError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path} is not a text log") from error
-
-    found = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split(None, 2)
-        if len(fields) < 2 or fields[0] != name or fields[1] != "=":
-            continue
-        where = f"{path}:{number}"
-        match = LINE.fullmatch(line)
-        if not match:
-            raise RecordError(f"{where}: unparsed line {line!r}")
-        found.append(parse_number(match.group(2), where))
-    if not found:
-        raise RecordError(f"{path} holds no {name} line")
-    if len(found) > 1:
-        raise RecordError(f"{path} holds {len(found)} {name} lines")
-    return found[0]
+    return read_figures(path, [name])[name]
 
 
 def noise_budget(record):

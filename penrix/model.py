@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 from penrix import model_fit
-from penrix.core_dc import net_g2
 from penrix.iip3 import extract, im3_slope
 from penrix.records import RecordError
 from penrix.twotone import read_levels
@@ -118,16 +117,22 @@ def write_card(folder, name, parameters, zeroed=()):
     return path
 
 
-def two_tone(setting, card, name):
-    """Two-tone transient of the amplifier on the model; returns the upper level's result, slope and log figures."""
+def two_tone_records(setting, name, deck="benches/model_twotone.sp", includes=()):
+    """Run a two-tone deck in its own folder; returns its log figures, tones and records by level."""
     folder = setting["folder"] / name
     folder.mkdir(exist_ok=True)
-    deck = compose(folder, "model_twotone", "benches/model_twotone.sp", setting, [card])
-    log = simulate(folder, deck)
+    log = simulate(folder, compose(folder, Path(deck).stem, deck, setting, includes))
     (f1, f2), periods, records = read_levels(folder)
-    results = sorted((extract(path, f1, f2, pin, periods) for pin, path in records),
+    return figures(log), (f1, f2, periods), dict(records)
+
+
+def two_tone(setting, name, deck="benches/model_twotone.sp", includes=()):
+    """Two-tone of the amplifier; returns both levels' results (upper first), slope, log figures,
+    tones and records."""
+    values, (f1, f2, periods), records = two_tone_records(setting, name, deck, includes)
+    results = sorted((extract(path, f1, f2, pin, periods) for pin, path in records.items()),
                      key=lambda result: result.pin_dbm, reverse=True)
-    return results, im3_slope(*results), figures(log)
+    return results, im3_slope(*results), values, (f1, f2, periods), records
 
 
 def noise_groups(log):
@@ -169,8 +174,8 @@ def budget_record(setting, parameters, model_iip3):
     folder = setting["folder"]
     nodrain = write_card(folder, "model_params_nodrain.spice", parameters, DRAIN)
     cubic = write_card(folder, "model_params_cubic.spice", parameters, DRAIN + ("g2",))
-    (nodrain_upper, _), _, _ = two_tone(setting, nodrain, "nodrain")
-    (cubic_upper, _), _, _ = two_tone(setting, cubic, "cubic")
+    (nodrain_upper, _), *_ = two_tone(setting, "nodrain", includes=[nodrain])
+    (cubic_upper, _), *_ = two_tone(setting, "cubic", includes=[cubic])
 
     budget_folder = folder / "budget"
     budget_folder.mkdir(exist_ok=True)
@@ -205,7 +210,7 @@ def main():
     folder = setting["folder"]
     parameters, rms = fit_core(setting)
     card = write_card(folder, "model_params.spice", parameters)
-    results, slope, values = two_tone(setting, card, "model")
+    results, slope, values, *_ = two_tone(setting, "model", includes=[card])
     upper, lower = results
 
     print(f"iip3_dbm = {upper.iip3_dbm:.3f}")
@@ -231,9 +236,14 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run_command(command, name):
+    """Exit with the command's status, or 1 with one line when a simulation or record failed."""
     try:
-        sys.exit(main())
+        sys.exit(command())
     except (BenchError, RecordError, OSError, ValueError, KeyError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main, "model")

@@ -1,4 +1,8 @@
-"""Readers for the numeric records that ngspice's wrdata writes."""
+"""Readers for the numeric records that ngspice's wrdata writes, and for bench logs."""
+
+import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -51,3 +55,35 @@ def read_columns(path, count):
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path} holds a value that is not finite")
     return table.T
+
+
+def read_figures(path, names):
+    """Read `name = number` lines from a bench log, each named figure exactly once."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError as error:
+        raise RecordError(f"{path} is missing") from error
+    except (IsADirectoryError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path} is not a text log") from error
+
+    found = {}
+    for number, line in enumerate(lines, 1):
+        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise RecordError(f"{path}:{number}: {name} is printed a second time")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RecordError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: {name} is not finite")
+        found[name] = value
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{path} holds no {', '.join(missing)} line")
+    return found

@@ -23,7 +23,7 @@ import numpy as np
 
 from penrix.iip3 import extract, im3_slope, product_lines_dbm, read_record, single_tone_dbm, whole_hertz
 from penrix.model import BenchError, compose, figures, simulate
-from penrix.records import RecordError
+from penrix.records import RecordError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -135,36 +135,6 @@ def local_slopes(results):
     for lower, upper in zip(ordered, ordered[1:]):
         slopes.append(im3_slope(upper, lower).worst)
     return list(zip(ordered, slopes))
-
-
-def read_figures(path, names):
-    """Named `name = number` lines of a bench log, each exactly once and finite."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise RecordError(f"{path} is missing") from None
-    except UnicodeDecodeError:
-        raise RecordError(f"{path} is not a text log") from None
-    found = {}
-    for number, line in enumerate(lines, 1):
-        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise RecordError(f"{path}:{number}: {name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {name} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RecordError(f"{path} holds no {', '.join(missing)}")
-    return found
 
 
 def digest(path):

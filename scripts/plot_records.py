@@ -1,7 +1,6 @@
 """Readers shared by the datasheet plots, and the figure conventions they keep."""
 
 import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import numpy as np
 
-from penrix.records import RecordError, read_columns
+from penrix.records import RecordError, read_columns, read_figures
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SAMPLES = 20
@@ -31,38 +30,6 @@ def run_label(run):
 
 def corner_records(run, bench, record, count):
     return {corner: read_columns(Path(run) / bench / corner / record, count) for corner in CORNERS}
-
-
-def read_figures(path, names):
-    """Read `name = number` lines from a bench log, each named figure exactly once."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError as error:
-        raise RecordError(f"{path} is missing") from error
-    except UnicodeDecodeError as error:
-        raise RecordError(f"{path} is not a text log") from error
-
-    found = {}
-    for number, line in enumerate(lines, 1):
-        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise RecordError(f"{path}:{number}: {name} is printed a second time")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {name} is not finite")
-        found[name] = value
-
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RecordError(f"{path} holds no {', '.join(missing)}")
-    return found
 
 
 def sample_folders(run, bench, corner="tt"):
