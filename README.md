@@ -62,7 +62,11 @@ sf, fs). IIP3 is referred to the available source power per tone.
 | NF at 4 GHz (stretch) | at most 3.5 dB at tt | 3.12 dB | | 3.03 dB | | noise |
 
 Every row of the specification is met. `make signoff` ends with SIGNOFF PASS
-for both configurations. Its wall time on 8 cores was 2041 s for the two
+for both configurations, and signoff/pending is empty. `signoff run
+--release`, run once on each configuration at commit 1929635, reports
+SIGNOFF PASS for penrix_core (lock, pex, lvs, drc, spec and faults passed)
+and SIGNOFF PASS for penrix (lock, 43 of 43 spec items and 4 of 4 faults
+passed), with nothing open. Its wall time on 8 cores was 2041 s for the two
 runs together (1957 s of it the amplifier's benches), while the long sweeps
 ran beside it on three of the cores.
 
