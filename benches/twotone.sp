@@ -62,13 +62,13 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
 
   * tones and record window
   * two common periods of 10 ns are dropped for the ringing of both matching
-  * networks, and the next four are recorded
+  * networks, and the next three are recorded
   set f_low = 3.9e9
   set f_high = 4.1e9
   set settle = 20n
-  set stop = 60n
+  set stop = 50n
   echo "tones $f_low $f_high" > twotone_levels.txt
-  echo "periods 4" >> twotone_levels.txt
+  echo "periods 3" >> twotone_levels.txt
 
   save v(rfout) v(xdut.out)
   foreach level 30 36

@@ -372,6 +372,13 @@ Two-tone step
   A 1 ps maximum step agrees with a run at reltol 1e-6 and 0.5 ps within
   0.01 dB.
 
+Two-tone record length
+  With the model benches added, a clean-clone CI took 1812 s of sign-off,
+  over its 30 minute aim, and the 25 transistor two-tones (four common
+  periods after 20 ns, 60 ns each) held 12022 of its CPU seconds. They now
+  record three periods (50 ns), and a `signoff sim` of twotone at tt and ss
+  moved IIP3 from +4.341 to +4.342 dBm and from +2.443 to +2.444 dBm.
+
 Cut and linear records
   A cut copy of a two-tone record gave an intercept 22 dB off with exit 0,
   and a purely linear record gave 77 to 114 dBm. The reader now fails a

@@ -63,7 +63,9 @@ sf, fs). IIP3 is referred to the available source power per tone.
 
 Every row of the specification is met. `make signoff` ends with SIGNOFF PASS
 for both configurations, and signoff/pending is empty. `signoff run
---release`, run once on each configuration at commit 1929635, reports
+--release`, run once on each configuration at commit 1929635 (its fault
+runs read penrix/ as it stands at 2424d08, which only merges two readers and
+two runners), reports
 SIGNOFF PASS for penrix_core (lock, pex, lvs, drc, spec and faults passed)
 and SIGNOFF PASS for penrix (lock, 43 of 43 spec items and 4 of 4 faults
 passed), with nothing open. Its wall time on 8 cores was 2041 s for the two
