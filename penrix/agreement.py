@@ -14,11 +14,15 @@ def main():
     card = write_card(folder, "model_params.spice", parameters)
     floor_card = write_card(folder, "model_params_floor.spice", parameters, NONLINEAR)
 
-    (model_upper, _), model_slope, _, (f1, f2, periods), model = two_tone(
+    # each record is read with its own window, because the transistor deck
+    # records fewer periods than the model's
+    (model_upper, _), model_slope, _, model_tones, model = two_tone(
         setting, "model", includes=[card])
-    (transistor_upper, _), transistor_slope, _, _, transistor = two_tone(
+    (transistor_upper, _), transistor_slope, _, transistor_tones, transistor = two_tone(
         setting, "transistor", "benches/twotone.sp")
-    _, _, floor_records = two_tone_records(setting, "floor", includes=[floor_card])
+    _, floor_tones, floor_records = two_tone_records(setting, "floor", includes=[floor_card])
+    if transistor_tones[:2] != model_tones[:2] or set(transistor) != set(model):
+        raise BenchError("the transistor and model two-tones use other tones or levels")
 
     sparam_folder = folder / "sparam"
     sparam_folder.mkdir(exist_ok=True)
@@ -36,9 +40,9 @@ def main():
 
     # products of the upper level, model against transistors
     level = max(model)
-    real = product_lines_dbm(model[level], f1, f2, periods)
-    measured = product_lines_dbm(transistor[level], f1, f2, periods)
-    floor = product_lines_dbm(floor_records[level], f1, f2, periods)
+    real = product_lines_dbm(model[level], *model_tones)
+    measured = product_lines_dbm(transistor[level], *transistor_tones)
+    floor = product_lines_dbm(floor_records[level], *floor_tones)
     floor_margin = min(real["im3_low"] - floor["im3_low"], real["im3_high"] - floor["im3_high"])
     print(f"im3_floor_margin_db = {floor_margin:.2f}")
     print(f"im3_floor_dbm = {max(floor['im3_low'], floor['im3_high']):.2f}")
