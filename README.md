@@ -70,7 +70,10 @@ SIGNOFF PASS for penrix_core (lock, pex, lvs, drc, spec and faults passed)
 and SIGNOFF PASS for penrix (lock, 43 of 43 spec items and 4 of 4 faults
 passed), with nothing open. Its wall time on 8 cores was 2041 s for the two
 runs together (1957 s of it the amplifier's benches), while the long sweeps
-ran beside it on three of the cores.
+ran beside it on three of the cores. A whole `.ci/run` on a clean clone with an empty
+HOME, at commit 1773374 and with the transistor two-tone recording three
+common periods, exited 0 in about 28 minutes (1649 s of sign-off), with the
+same figures and both verdicts SIGNOFF PASS.
 
 The project's own rows hold the plan's budgets and the review's covering
 runs, on the extracted core at every corner (mismatch rows over 20
