@@ -30,17 +30,13 @@ lfeed_d feed_d vdd_d 1n
 vsource_d emf_d 0 dc 0 ac 1
 rsource_d emf_d rfin_d 50
 xin_d rfin_d gn_d sn_d 0 input_match
-xcc_d gn_d gp_d cap_cmim w=23e-6 l=23e-6 m=1
-xcp_d gn_d sn_d cap_cmim w=5e-6 l=5e-6 m=1
-ncore_d gn_d sn_d gp_d out_d vdd_d 0 lna_core_fit
+xcore_d gn_d sn_d gp_d out_d vdd_d 0 penrix_model_core
 vsupply_e supply_e 0 dc {vdd}
 rfeed_e supply_e feed_e 0.5
 lfeed_e feed_e vdd_e 1n
 rsource_e rfin_e 0 50
 xin_e rfin_e gn_e sn_e 0 input_match
-xcc_e gn_e gp_e cap_cmim w=23e-6 l=23e-6 m=1
-xcp_e gn_e sn_e cap_cmim w=5e-6 l=5e-6 m=1
-ncore_e gn_e sn_e gp_e out_e vdd_e 0 lna_core_fit
+xcore_e gn_e sn_e gp_e out_e vdd_e 0 penrix_model_core
 idrive_e 0 out_e dc 0 ac 1
 * the open drains are held at their operating point through 1 H
 vhold_d hold_d 0 dc {vdd/2}

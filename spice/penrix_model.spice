@@ -3,8 +3,13 @@
 * .model that the model bench writes for its corner or sample
 .subckt penrix_model rfin rfout vdd vss
 xin rfin gn sn vss input_match
+xcore gn sn gp out vdd vss penrix_model_core
+xout out rfout vss output_match
+.ends
+
+* the model with cp and cc, as lna_core stands in the amplifier
+.subckt penrix_model_core gn sn gp out vdd vss
 xcc gn gp cap_cmim w=23e-6 l=23e-6 m=1
 xcp gn sn cap_cmim w=5e-6 l=5e-6 m=1
 ncore gn sn gp out vdd vss lna_core_fit
-xout out rfout vss output_match
 .ends
