@@ -7,10 +7,11 @@ device of ng fingers with the diffusion that Magic measured. Every other line,
 wiring capacitance included, is kept as Magic wrote it.
 
 The merged device is the drawn RF cell that the model is calibrated on, so it
-keeps pre_layout=1. With pre_layout=0 the model drops the cell's own overlap
-and fringe capacitance (about 30 fF of Mn's 85 fF and 106 fF of Mp's 223 fF
-at the operating point), which a capacitance-only extraction does not put
-back, and the core would look faster and less stable than drawn.
+keeps the cell's own overlap and fringe capacitance, which a capacitance-only
+extraction does not put back. Its pre_layout is the global parameter
+pair_pre_layout (1 in spice/pair_pre_layout.spice), so that the bound rows can
+scale that estimate; with 0 the core would look faster and less stable than
+drawn.
 """
 
 import re
@@ -20,6 +21,7 @@ from pathlib import Path
 RF_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
+PRE_LAYOUT = "pair_pre_layout"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -116,7 +118,7 @@ def merge(lines, drains):
             if key in totals:
                 fields.append(f"{key}={totals[key]:.6g}")
             elif key == "pre_layout":
-                fields.append("pre_layout=1")
+                fields.append(f"pre_layout={{{PRE_LAYOUT}}}")
             elif key != "ng":
                 fields.append(f"{key}={text}")
         fields.append(f"ng={fingers_total}")

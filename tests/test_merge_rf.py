@@ -21,7 +21,7 @@ def test_fingers_become_one_device_each():
     assert nodes == ["out", "gn", "sn", "vss"]
     assert value(params["w"]) == pytest.approx(3 * 6.58e-6)
     assert params["ng"] == "3"
-    assert params["rfmode"] == "1" and params["pre_layout"] == "1"
+    assert params["rfmode"] == "1" and params["pre_layout"] == "{pair_pre_layout}"
     # the reversed finger's source diffusion counts as drain
     assert value(params["ad"]) == pytest.approx(1.2e-12 + 1.5e-12 + 1.2e-12)
     assert value(params["as"]) == pytest.approx(2.0e-12 + 1.0e-12 + 1.0e-12)
