@@ -32,7 +32,7 @@ test: netlist model
 	python3 -m pytest -q tests
 
 # both configurations run whole; the second runs even when the first fails
-signoff: netlist model gds extract
+signoff: netlist model gds extract lef
 	status=0; \
 	signoff run signoff/penrix_core.toml || status=$$?; \
 	signoff run signoff/penrix.toml || status=$$?; \
@@ -67,13 +67,19 @@ clean:
 PYTHON_EXE ?= python3
 CORE_PARTS := rf_pair bias_mirror servo decap
 
-.PHONY: gds
+.PHONY: gds lef
 
 gds: build/gds/lna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/lna_core.py $@
+
+# abstract of the drawn core for placement
+lef: build/lef/lna_core.lef
+
+build/lef/lna_core.lef: build/gds/lna_core.gds layout/lna_core_lef.py
+	$(PYTHON_EXE) layout/lna_core_lef.py $< $@
 
 build/netlist/lna_core.spice: $(CORE_PARTS:%=build/netlist/%.spice) spice/lna_core.spice
 	cat $^ > $@
