@@ -17,6 +17,10 @@ rload rfout 0 50 noisy=0
 
 xdut rfin rfout iref vdd 0 penrix_lna
 
+* the pair's in-cell capacitance share, moved by the bound rows
+.param pair_pre_layout=1
+.csparam pre_layout_used={pair_pre_layout}
+
 .control
 set num_threads=1
 
@@ -27,6 +31,7 @@ let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
 let ota_headroom_mv = 1000*min(v(xdut.gp), supply_pin - v(xdut.gp))
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
+echo "pair_pre_layout = $&pre_layout_used"
 
 if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   noise v(rfout) vsource lin 1 4e9 4e9 1
