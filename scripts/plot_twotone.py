@@ -29,60 +29,88 @@ def read_twotone(run, sweeps):
     return model, points
 
 
-def intercept(pin_dbm, fund_dbm, im3_dbm):
-    """Input and output intercept of the slope-1 and slope-3 lines through one level."""
-    iip3 = pin_dbm + (fund_dbm - im3_dbm) / 2
-    return iip3, fund_dbm + iip3 - pin_dbm
+def read_intercepts(run):
+    """IIP3 in dBm at the reference level, as the model and twotone benches logged it."""
+    logs = {
+        "model": Path(run) / "model" / CORNER / "command.log",
+        "transistors": Path(run) / "twotone" / CORNER / "post.log",
+    }
+    return {name: read_figures(log, ["iip3_dbm"])["iip3_dbm"] for name, log in logs.items()}
 
 
-def model_reference(model, path):
-    pin, fund, im3 = model
+def sweep_fundamental(model, path):
+    pin, fund, _ = model
     if not pin[0] <= REFERENCE_DBM <= pin[-1]:
         raise RecordError(f"{path} does not reach {REFERENCE_DBM} dBm per tone")
-    return np.interp(REFERENCE_DBM, pin, fund), np.interp(REFERENCE_DBM, pin, im3)
+    return float(np.interp(REFERENCE_DBM, pin, fund))
 
 
-def extrapolate(axes, pin_dbm, fund_dbm, im3_dbm, start, style, label):
-    iip3, oip3 = intercept(pin_dbm, fund_dbm, im3_dbm)
-    axes.plot([start, iip3], [fund_dbm + start - pin_dbm, oip3], style, color="0.3", linewidth=0.8,
-              label=f"{label}, IIP3 {iip3:+.2f} dBm")
-    axes.plot([start, iip3], [im3_dbm + 3 * (start - pin_dbm), oip3], style, color="0.3", linewidth=0.8)
-    axes.plot(iip3, oip3, "x", color="0.3")
-    return iip3
+def intercept_lines(fund_dbm, iip3_dbm, start):
+    """Output power at start of the slope-1 and slope-3 lines, and the output intercept they meet at.
+
+    The slope-1 line passes through the fundamental at the reference level. The
+    slope-3 line is drawn back from the bench's intercept, because the bench takes
+    each side's fundamental with its own IM3 product and so its line need not pass
+    through the plotted IM3 point.
+    """
+    oip3 = fund_dbm + iip3_dbm - REFERENCE_DBM
+    return oip3 - (iip3_dbm - start), oip3 - 3 * (iip3_dbm - start), oip3
 
 
-def main(run, sweeps, output):
+def extrapolate(axes, fund_dbm, iip3_dbm, start, style, label):
+    first, third, oip3 = intercept_lines(fund_dbm, iip3_dbm, start)
+    axes.plot([start, iip3_dbm], [first, oip3], style, color="0.3", linewidth=0.8,
+              label=f"{label}, IIP3 {iip3_dbm:+.2f} dBm")
+    axes.plot([start, iip3_dbm], [third, oip3], style, color="0.3", linewidth=0.8)
+    axes.plot(iip3_dbm, oip3, "x", color="0.3")
+
+
+def draw(run, sweeps):
+    sweep = Path(sweeps) / "twotone_power.csv"
     model, points = read_twotone(run, sweeps)
+    intercepts = read_intercepts(run)
     pin, fund, im3 = model
-    reference = model_reference(model, Path(sweeps) / "twotone_power.csv")
+    reference = sweep_fundamental(model, sweep)
 
     figure, axes = plt.subplots(figsize=(6.4, 4.8))
-    axes.plot(pin, fund, "-", color="C0", label="fundamental, model")
-    axes.plot(pin, im3, "-", color="C1", label="IM3, model")
+    axes.plot(pin, fund, "-", color="C0", label="fundamental, model sweep")
+    axes.plot(pin, im3, "-", color="C1", label="IM3, model sweep")
     levels = sorted(points)
     axes.plot(levels, [points[level][0] for level in levels], "o", color="C0", mfc="none",
               label="fundamental, transistors")
     axes.plot(levels, [points[level][1] for level in levels], "s", color="C1", mfc="none",
               label="IM3, transistors")
 
-    # intercepts
+    # bench intercepts
     start = pin[0]
-    right = max(
-        extrapolate(axes, REFERENCE_DBM, *reference, start, "--", f"model from {REFERENCE_DBM} dBm"),
-        extrapolate(axes, REFERENCE_DBM, *points[REFERENCE_DBM], start, ":", f"transistors from {REFERENCE_DBM} dBm"),
-    )
+    extrapolate(axes, reference, intercepts["model"], start, "--", "model bench")
+    extrapolate(axes, points[REFERENCE_DBM][0], intercepts["transistors"], start, ":", "twotone bench")
 
-    axes.set_xlim(start, max(pin[-1], right + 3))
+    axes.set_xlim(start, max(pin[-1], max(intercepts.values()) + 3))
     axes.set_ylim(bottom=min(im3 for _, im3 in points.values()) - 30)
     axes.set_xlabel("input power per tone (dBm, available)")
     axes.set_ylabel("output power per tone (dBm)")
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(
+        fontsize=7,
+        title_fontsize=7,
+        loc="lower right",
+        title=(
+            "fundamental is the lower tone, IM3 the higher product\n"
+            f"bench IIP3 is the lower side's intercept at {REFERENCE_DBM} dBm\n"
+            f"slope 1 through the {REFERENCE_DBM} dBm fundamental,\n"
+            "slope 3 drawn back from the bench IIP3"
+        ),
+    )
     axes.set_title(
-        f"two-tone at {CORNER}: model long sweep ({Path(sweeps).name}/twotone_power.csv)\n"
-        f"and twotone bench on extracted lna_core, {run_label(run)}",
+        f"two-tone at {CORNER}: model long sweep ({sweep.parent.name}/{sweep.name}),\n"
+        f"model and twotone benches on extracted lna_core, {run_label(run)}",
         fontsize=9,
     )
-    save(figure, output)
+    return figure
+
+
+def main(run, sweeps, output):
+    save(draw(run, sweeps), output)
 
 
 if __name__ == "__main__":

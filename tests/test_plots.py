@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
@@ -15,7 +16,7 @@ from plot_iip3_histogram import read_iip3_samples
 from plot_noise import read_noise
 from plot_records import read_figures, run_label
 from plot_startup import read_startup
-from plot_twotone import intercept, model_reference, read_twotone
+from plot_twotone import draw, intercept_lines, read_intercepts, read_twotone, sweep_fundamental
 
 # a signoff run's spec folder in miniature, and the model's sweep folder
 CASES = ROOT / "tests" / "cases" / "plots"
@@ -64,8 +65,33 @@ def test_twotone_reads():
     assert fund == pytest.approx(pin + 10)
     assert im3 == pytest.approx(3 * pin)
     assert points == {-30: (-20.0, -90.0), -36: (-26.0, -108.0)}
-    assert intercept(-30, *points[-30]) == pytest.approx((5.0, 15.0))
-    assert model_reference((pin, fund, im3), "sweep") == pytest.approx((-20.0, -90.0))
+    assert sweep_fundamental((pin, fund, im3), "sweep") == pytest.approx(-20.0)
+
+
+def test_twotone_quotes_bench_intercepts():
+    # the lower fundamental and higher IM3 alone would give +5.00 dBm for both
+    intercepts = read_intercepts(RUN)
+    assert intercepts == {"model": pytest.approx(5.3), "transistors": pytest.approx(5.1)}
+
+    figure = draw(RUN, SWEEPS)
+    axes = figure.axes[0]
+    labels = [text.get_text() for text in axes.get_legend().get_texts()]
+    assert "model bench, IIP3 +5.30 dBm" in labels
+    assert "twotone bench, IIP3 +5.10 dBm" in labels
+    assert "signoff run" in axes.get_title()
+
+    # both lines of each pair end at the quoted intercept
+    ends = sorted((line.get_xdata()[-1], line.get_ydata()[-1]) for line in axes.get_lines()[4:])
+    assert np.ravel(ends) == pytest.approx([5.1, 15.1] * 3 + [5.3, 15.3] * 3)
+    plt.close(figure)
+
+
+def test_intercept_lines():
+    first, third, oip3 = intercept_lines(-20.0, 5.1, -40.0)
+    assert oip3 == pytest.approx(15.1)
+    assert first == pytest.approx(-30.0)
+    assert third == pytest.approx(-120.2)
+    assert intercept_lines(-20.0, 5.1, -30.0)[:2] == pytest.approx((-20.0, -90.2))
 
 
 def test_iip3_samples_read():
@@ -179,7 +205,29 @@ def test_sweep_short_of_reference_fails(sweeps):
     path.write_text("pin_dbm,fund_dbm,im3_dbm\n-20,-10,-60\n-10,0,-30\n")
     model, _ = read_twotone(RUN, sweeps)
     with pytest.raises(RecordError, match="does not reach -30 dBm"):
-        model_reference(model, path)
+        sweep_fundamental(model, path)
+
+
+@pytest.mark.parametrize("log", ["model/tt/command.log", "twotone/tt/post.log"])
+@pytest.mark.parametrize(
+    "replacement, message",
+    [("", "holds no iip3_dbm"), ("iip3_dbm = 5.1O\n", "cannot read 'iip3_dbm = 5.1O'")],
+)
+def test_bench_intercept_faults_fail(run, log, replacement, message):
+    path = run / log
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(replacement if line.startswith("iip3_dbm ") else line for line in lines))
+    with pytest.raises(RecordError, match=message):
+        read_intercepts(run)
+
+
+def test_twotone_plot_names_missing_model_log(run, tmp_path):
+    (run / "model" / "tt" / "command.log").unlink()
+    output = tmp_path / "twotone.png"
+    done = plot("plot_twotone.py", run, SWEEPS, output)
+    assert done.returncode == 1
+    assert done.stderr.startswith("plot_twotone: ") and "model/tt/command.log is missing" in done.stderr
+    assert not output.exists()
 
 
 def plot(script, *arguments):
