@@ -7,11 +7,11 @@ import pya
 import sg13g2_pycell_lib
 
 # device sizes in um
-MN = dict(w=65.8, l=0.13, ng=10)
-MP = dict(w=193.0, l=0.13, ng=24)
-CC = 23.0
-CP = 5.0
-MREP = dict(w=1.18, l=0.13)
+MN = dict(w=65.8, l=0.13, ng=5)
+MP = dict(w=160.8, l=0.13, ng=12)
+CC = 25.7
+CP = 5.9
+MREP = dict(w=1.22, l=0.13)
 MTAP = dict(w=0.3, l=0.13)
 MPB = dict(w=100.0, l=2.0, ng=25)
 MTAIL = dict(w=4.0, l=2.0)
@@ -601,14 +601,16 @@ load = mirror_load(pair["tail"].left, pair["ref"].bottom - 4.0 - MLOAD["w"] / 2 
 
 rf = rf_pair(118, core.bottom)
 mn, mp = rf["mn"], rf["mp"]
-cc = mim(mp.bbox.left - 7.0 - (CC + 1.2), mp.bbox.bottom, CC)
-cp = mim(cc.bbox.right - CP - 1.2, rf["sn"].top + 3.0, CP)
+cc = mim(min(mn.bbox.left, mp.bbox.left) - 7.0 - (CC + 1.2), mp.bbox.bottom, CC)
+cp = mim(cc.bbox.right - CP - 1.2, max(rf["sn"].top + 3.0, cc.bbox.top + 2.0), CP)
 rep = replica(mn.bbox.right + 3.6, mn.bbox.bottom + 0.5)
 rfeed = resistor(ccomp1.bbox.right + 2.0, core.bottom + 3.0, **RFEED)
 rfeed2 = resistor(rep["box"].right + 4.0, mn.bbox.bottom, **RFEED2)
 rfeed1 = resistor(rfeed2.bbox.right + 2.0, rfeed2.bbox.bottom, rotation=180, **RFEED1)
 cbias = mim(rfeed2.bbox.left - 4.0, rfeed1.bbox.top + 4.0, CBIAS)
-ends = divider(cc.bbox.left + 2.0, cp.bbox.top + 6.0)
+# the divider is placed from Cc's edge facing the pair, because from the far edge a larger Cc
+# would push its sense column into the servo's Metal3 columns
+ends = divider(cc.bbox.right - 22.2, cp.bbox.top + 6.0)
 
 outer, rows, finger_top = decap_ring(core, 4.0)
 
@@ -648,6 +650,7 @@ pad("Metal4", "Metal5", x_trunk, y_plate, 0.5)
 
 # servo sense and reference taps
 x_sense, x_line = ends["sense"].left + 0.3, pair["sense"].right - 0.6
+assert x_sense > x_ota + 1.5, "the divider's sense column runs into the servo's output column"
 y_line = pair["sense"].center().y
 via("Metal2", "Metal3", x_sense - 0.3, ends["sense"].bottom, x_sense + 0.3, ends["sense"].top)
 wire("Metal3", 0.6, (x_sense, ends["sense"].center().y), (x_sense, y_line), (x_line, y_line))
@@ -707,8 +710,8 @@ box("Metal2", gp_head.left, y_gp - 0.3, gp_right.right, y_gp + 0.3)
 box("Metal2", gp_head.left, y_gp - 0.3, gp_head.right, gp_head.top)
 on("Metal1", "Metal2", gp_head)
 
-x_gap = (cc.bbox.right + gp_left.left) / 2
-y_top = cc.plate.top - 1.1
+x_gap = (cc.bbox.right + min(gn_left.left, gp_left.left)) / 2
+y_top = min(cc.plate.top - 1.1, gn_left.center().y)
 via("Metal2", "TopMetal1", x_gap - 1.1, y_top - 1.1, x_gap + 1.1, y_top + 1.1)
 box("Metal2", x_gap, y_top - 0.4, gn_left.right, y_top + 0.4)
 box("Metal2", gn_left.left, y_top - 0.4, gn_left.right, gn_left.top)
@@ -729,6 +732,7 @@ on("Metal1", "Metal2", gn_head)
 sn = rf["sn"]
 via("Metal3", "Metal5", sn.left, sn.bottom, sn.left + 1.5, sn.top)
 box("Metal5", cp.bbox.right - 1.0, max(sn.bottom, cc.bbox.top + 0.5), sn.left + 1.5, cp.bbox.bottom + 1.0)
+box("Metal5", sn.left, sn.bottom, sn.left + 1.5, cp.bbox.bottom + 1.0)
 
 # drain up to the sense divider
 x_out = sn.center().x

@@ -8,20 +8,20 @@ T {mn 65.8/0.13 in 10 fingers of 6.6 um, on the rf model: wide fingers carry les
 T {mp 193/0.13 in 24 fingers of 8 um: wide enough that gp stays 0.1 V clear of the ota's low limit at ss} 0 -230 0 0 0.25 0.25 {}
 T {cc 0.8 pF: passes rf to mp, with the gn feed it sets the servo's second path} 0 -200 0 0 0.25 0.25 {}
 T {cp 37 fF across mn: a larger cp lowers the gate gain, which s21 cannot spare} 0 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 100 0 0 {name=Mn l=0.13u w=65.8u ng=10 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 100 0 0 {name=Mn l=0.13u w=65.8u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=gn}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=sn}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 200 -50 0 0 {name=Mp l=0.13u w=193u ng=24 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 200 -50 0 0 {name=Mp l=0.13u w=160.8u ng=12 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -80 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l6 lab=gp}
 C {devices/lab_pin.sym} 220 -20 0 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cc model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cc model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=gp}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cp model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cp model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l12 lab=sn}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=gn}
