@@ -22,7 +22,7 @@ xout out rfout 0 output_match
 * voltages in the control block, reads vdsat where the extracted core's own
 * devices cannot be probed. diodes are printed too, but the lowest figure leaves
 * them out, because a diode's vds is its own vgs and keeps it saturated
-xc_mrep cd_mrep cg_mrep 0 cb_mrep sg13_lv_nmos w=1.18u l=0.13u ng=1 m=1
+xc_mrep cd_mrep cg_mrep 0 cb_mrep sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xc_mtap cd_mtap cg_mtap 0 cb_mtap sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xc_mpb cd_mpb cg_mpb 0 cb_mpb sg13_lv_pmos w=100u l=2u ng=25 m=1
 xc_mtail cd_mtail cg_mtail 0 cb_mtail sg13_lv_pmos w=4u l=2u ng=1 m=1

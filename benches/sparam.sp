@@ -21,10 +21,10 @@ xdut rfin rfout iref vdd 0 penrix_lna
 
 * copies of mn and mp at the amplifier's operating point, for the pair's
 * capacitance at this share; the extracted core cannot be probed inside
-xcopy_mn copy_mn_d copy_mn_g 0 0 sg13_lv_nmos w=65.8u l=0.13u ng=10 m=1 rfmode=1 pre_layout={pair_pre_layout}
+xcopy_mn copy_mn_d copy_mn_g 0 0 sg13_lv_nmos w=65.8u l=0.13u ng=5 m=1 rfmode=1 pre_layout={pair_pre_layout}
 vcopy_mn_d copy_mn_d 0 dc 0 ac 0
 vcopy_mn_g copy_mn_g 0 dc 0 ac 0
-xcopy_mp copy_mp_d copy_mp_g 0 0 sg13_lv_pmos w=193u l=0.13u ng=24 m=1 rfmode=1 pre_layout={pair_pre_layout}
+xcopy_mp copy_mp_d copy_mp_g 0 0 sg13_lv_pmos w=160.8u l=0.13u ng=12 m=1 rfmode=1 pre_layout={pair_pre_layout}
 vcopy_mp_d copy_mp_d 0 dc 0 ac 0
 vcopy_mp_g copy_mp_g 0 dc 0 ac 0
 

@@ -22,10 +22,10 @@ xdut rfin rfout iref vdd 0 penrix_lna
 
 * copies of mn and mp, biased from the amplifier's operating point in the control
 * block, give the saturation voltages that the extracted core cannot be probed for
-xcopy_mn copy_mn_d copy_mn_g 0 0 sg13_lv_nmos w=65.8u l=0.13u ng=10 m=1 rfmode=1
+xcopy_mn copy_mn_d copy_mn_g 0 0 sg13_lv_nmos w=65.8u l=0.13u ng=5 m=1 rfmode=1
 vcopy_mn_d copy_mn_d 0 dc 0
 vcopy_mn_g copy_mn_g 0 dc 0
-xcopy_mp copy_mp_d copy_mp_g 0 0 sg13_lv_pmos w=193u l=0.13u ng=24 m=1 rfmode=1
+xcopy_mp copy_mp_d copy_mp_g 0 0 sg13_lv_pmos w=160.8u l=0.13u ng=12 m=1 rfmode=1
 vcopy_mp_d copy_mp_d 0 dc 0
 vcopy_mp_g copy_mp_g 0 dc 0
 

@@ -172,6 +172,24 @@ run still to come is also listed in signoff/pending.
      - minor
      - x held between 0.65 and 0.9 at every corner, the last gain lever.
      - zin prints x_4ghz (own row gate_gain) at every corner in CI.
+   * - DR21
+     - The in-device capacitance budgets did not close. K times abs(S21)
+       multiplied S21 at 4.85 GHz by K at another frequency. What binds is
+       K at the gain peak with less of the pair's in-cell capacitance
+       against S21 at the band edge with more of it, and pre_layout moves
+       the charge channel length as well as the overlap.
+     - serious
+     - Ripple at most 1.2 dB at pre_layout 1 and 1.25, S21 at least 8.2 dB
+       at 1.25, K times abs(S21) taken at K's own frequency, and the bound
+       recorded as the pair's Cgg and Cgd in fF.
+     - sparam and noise at pre_layout 0.75 and 1.25 at every corner in CI
+       (own rows bound_k_low, bound_s11_low, bound_s21_high, bound_nf_high
+       and s21_ripple), and sparam prints k_s21_product and the pair's
+       capacitance at each value (doc/design_notes.rst).
+
+DR18, DR19, DR20 and DR22 cover the gain-step bypass and its sequencer,
+which are not built yet. Their covering runs come with those parts, and
+signoff/pending lists the parts.
 
 Second review
 -------------
@@ -350,3 +368,87 @@ in the design or its benches, and each has its covering test or run.
      - minor
      - Said in the README, where the figure is given.
      - README.
+
+Review of the release
+---------------------
+
+A review of the release found that its rows held only while the kit's
+estimate of the pair's in-cell capacitance was within about 25% of the
+truth, with the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R4.1
+     - With the pair's pre_layout at 0.75, K fell to 0.999 at ss. At 1.25,
+       S21 fell to 7.64 dB at ss and 7.95 dB at tt.
+     - serious
+     - The pair in fewer, wider fingers (Mn 5 of 13.2 um, Mp 12 of
+       13.4 um), whose gate resistance damps the gain peak, Mp narrowed to
+       160.8 um, and both networks retuned with their resonances apart
+       (doc/design_notes.rst, the bound).
+     - Own rows bound_k_low and bound_s11_low at pre_layout 0.75 and
+       bound_s21_high and bound_nf_high at 1.25, at every corner in CI.
+   * - R4.2
+     - No circuit fault moved a figure of the model. model_tone_level_slip
+       is a slip in the model bench's own source.
+     - serious
+     - A replica width slip in the bias (mrep_width_slip, in the schematic
+       and the layout alike), which fails core_ratio by its figure and
+       moves model.iip3_dbm.
+     - The [[fault]] entry in signoff/penrix.toml, and one run of the model
+       bench at tt with the patch applied to a copy (doc/design_notes.rst).
+   * - R4.3
+     - Cc and Cp were written in rf_pair, in core_ac's probes and in the
+       model's subcircuit, and nothing checked that they agree.
+     - serious
+     - A test reads the three and fails when a copy differs from rf_pair.
+     - tests/test_bench_copies.py, including a copy of rf_pair with Cc
+       changed, which must fail on both copies.
+   * - R4.4
+     - S21 fell by 1.7 dB (ss) to 2.0 dB (tt) from its peak to 4.85 GHz.
+     - minor
+     - The input and output resonances placed apart.
+     - Own row s21_ripple at pre_layout 1 and 1.25, at every corner in CI.
+   * - R4.5
+     - The drawn core had no LEF abstract.
+     - minor
+     - layout/lna_core_lef.py writes build/lef/lna_core.lef from the GDS
+       (make lef).
+     - The lef check of signoff/penrix_core.toml, and tests/test_lef.py.
+   * - R4.6
+     - Mrep's mismatch sets much of the core current's spread, over the
+       plan's 6.5 mA in 11 of 20 samples.
+     - minor
+     - The spread and the supply power at the sample with the highest
+       current are given in the datasheet.
+     - Own row power_mismatch (supply power of each of 20 samples at most
+       10 mW) in CI.
+   * - R4.7
+     - The README said that every row was met without naming the in-device
+       capacitance on which that rests.
+     - minor
+     - The README and the datasheet name it, with the bound rows and the
+       pre_layout=0 and Magic finger-form records.
+     - README and doc/datasheet.rst.
+   * - R4.8
+     - The two-tone plot recomputed the intercepts with its own formula and
+       quoted +4.25 and +4.21 dBm against the benches' +4.38 and
+       +4.34 dBm.
+     - minor
+     - The plot quotes the model and twotone benches' iip3_dbm at tt and
+       draws its lines to those intercepts.
+     - tests/test_plots.py.
+   * - R4.9
+     - CI took 255 CPU minutes against a 30-minute aim, about 200 of them
+       in the 25 transistor two-tones.
+     - minor
+     - The 20 mismatch samples of the transistor two-tone record one level,
+       because the slope row is judged at every corner on the nominal runs.
+     - The clean-clone .ci/run, with its wall time in the README.

@@ -16,7 +16,7 @@ T {cbias 2 pF shunts the noise of mrep and of the reference.} 0 -270 0 0 0.25 0.
 T {rfeed (220k) puts the corners of the cc path a decade under the servo crossover.} 0 -240 0 0 0.25 0.25 {}
 T {rfeed is split so that only the short piece hangs its substrate capacitance on gn. rfeed1 is bent five times.} 0 -210 0 0 0.25 0.25 {}
 T {rppd bodies are tied to vss, because sub! would be a floating local net of the subcircuit.} 0 -180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mrep l=0.13u w=1.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mrep l=0.13u w=1.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
