@@ -4,6 +4,10 @@ twotone: intermodulation of the whole amplifier, tones at 3.9 and 4.1 GHz
 
 .options reltol=1e-5
 
+* input levels per tone: 2 runs -30 and -36 dBm for the slope, 1 runs -30 dBm alone
+.param twotone_levels=2
+.csparam twotone_levels={twotone_levels}
+
 * supply and reference, held at their final values because the transient
 * starts from the operating point
 vsupply supply 0 dc {vdd}
@@ -61,32 +65,38 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   echo "drain_margin_mv = $margin_mv"
 
   * tones and record window
-  * two common periods of 10 ns are dropped for the ringing of both matching
-  * networks, and the next three are recorded
+  * one common period of 10 ns is dropped for the ringing of both matching
+  * networks, and the next two are recorded
   set f_low = 3.9e9
   set f_high = 4.1e9
-  set settle = 20n
-  set stop = 50n
+  set settle = 10n
+  set stop = 30n
   echo "tones $f_low $f_high" > twotone_levels.txt
-  echo "periods 3" >> twotone_levels.txt
+  echo "periods 2" >> twotone_levels.txt
+  echo "levels $&twotone_levels" >> twotone_levels.txt
+  if twotone_levels = 1
+    set levels = ( 30 )
+  else
+    set levels = ( 30 36 )
+  end
 
   save v(rfout) v(xdut.out)
-  foreach level 30 36
+  foreach level $levels
     let pin_dbm = -$level
     let emf = sqrt(8*50*1e-3*10^(pin_dbm/10))
     alter @vtone_low[sin] = [ 0 $&emf $f_low ]
     alter @vtone_high[sin] = [ 0 $&emf $f_high ]
 
-    * linearize interpolates linearly, and at 2 ps steps that error
-    * already shows in the IM3 of the lower level
-    tran 1p $stop $settle 1p
+    * linearize interpolates linearly, so the step stays short. At 2 ps the
+    * -36 dBm IIP3 read 0.65 dB off, and 1.25 ps agrees with 1 ps within 0.01 dB
+    tran 1.25p $stop $settle 1.25p
     let drain_peak = vecmax(abs(v(xdut.out) - $drain_dc))
     let drain_peak_mv = 1000*drain_peak
     let drain_room_mv = $margin_mv - drain_peak_mv
     echo "drain_peak_m{$level}_mv = $&drain_peak_mv"
     echo "drain_room_m{$level}_mv = $&drain_room_mv"
 
-    * fixed 1 ps grid, so every 10 ns period holds exactly 10000 samples
+    * fixed 1.25 ps grid, so every 10 ns period holds exactly 8000 samples
     linearize v(rfout)
     wrdata twotone_m{$level}.txt v(rfout)
     echo "record -$level twotone_m{$level}.txt" >> twotone_levels.txt

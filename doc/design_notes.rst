@@ -370,7 +370,9 @@ Two-tone step
   ``linearize`` interpolates linearly. At a 2 ps maximum step a transistor
   stand-in read the -36 dBm IIP3 0.2 dB off and the slope at 2.87 to 2.94.
   A 1 ps maximum step agrees with a run at reltol 1e-6 and 0.5 ps within
-  0.01 dB.
+  0.01 dB. On the extracted amplifier at tt a 2 ps step read the -36 dBm
+  IIP3 0.65 dB off and the slope at 2.82, and every record still passed
+  the extractor's floor check, so that check does not guard the step.
 
 Two-tone record length
   With the model benches added, a clean-clone CI took 1812 s of sign-off,
@@ -378,6 +380,80 @@ Two-tone record length
   periods after 20 ns, 60 ns each) held 12022 of its CPU seconds. They now
   record three periods (50 ns), and a `signoff sim` of twotone at tt and ss
   moved IIP3 from +4.341 to +4.342 dBm and from +2.443 to +2.444 dBm.
+
+Two-tone run time
+  A clean-clone CI with three recorded periods took 255 CPU minutes on 8
+  cores, and the 25 transistor two-tones held about 200 of them. Three
+  changes take that time out of the twotone bench:
+
+  - The 20 mismatch samples of twotone_mismatch record -30 dBm alone. The
+    row sets ``twotone_levels = 1`` with its ``at`` key, and the post script
+    then prints iip3_dbm and the -30 dBm lines but no slope. The slope row
+    is judged on the nominal runs, which keep both levels. ``signoff sim
+    --at twotone_levels=1`` sets the parameter on every row, so the nominal
+    run then prints no slope and im3_slope is not measured.
+  - One common period of 10 ns settles instead of two, and two are recorded
+    instead of three (30 ns in all). A record kept from 0 ns at tt gives a
+    -30 dBm IIP3 of +4.347, +4.343, +4.341 and +4.340 dBm over the four
+    periods after 10 ns, and the tone lines agree within 0.0001 dB.
+  - The step is 1.25 ps instead of 1 ps, with 8000 samples a period. The
+    solver rejects about 20 points a level, against 15 at 1 ps and 725 at
+    2 ps. A reltol of 1e-4 at 1 ps moved IIP3 by 0.06 dB and the slope to
+    2.986, so reltol stays at 1e-5.
+
+  Each corner was run with the old deck and the new one. The new deck ran
+  under ``signoff sim`` with no samples. The old deck ran under ``signoff
+  sim`` at tt and ss, and its CPU time there comes from the same run.sp
+  with the record kept from 0 ns, which leaves the solver's steps alone. At
+  ff, sf and fs it ran as the new run.sp turned back into the old deck. The
+  CPU time is ngspice's own, one thread, on a machine shared with other
+  work.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - IIP3 (dBm)
+       - IIP3 at -36 dBm (dBm)
+       - IM3 slope
+       - drain_room_m30_mv
+       - CPU (s)
+     * - tt
+       - +4.342 to +4.346
+       - +4.392 to +4.399
+       - 3.019 to 3.018
+       - 241.47 to 241.47
+       - 335 to 175
+     * - ss
+       - +2.444 to +2.445
+       - +2.485 to +2.489
+       - 3.013 to 3.014
+       - 170.83 to 170.84
+       - 342 to 167
+     * - ff
+       - +6.386 to +6.395
+       - +6.438 to +6.451
+       - 3.024 to 3.023
+       - 307.09 to 307.10
+       - 371 to 191
+     * - sf
+       - +2.705 to +2.707
+       - +2.756 to +2.760
+       - 3.016 to 3.016
+       - 168.57 to 168.58
+       - 350 to 181
+     * - fs
+       - +3.375 to +3.380
+       - +3.441 to +3.445
+       - 3.024 to 3.024
+       - 185.99 to 185.99
+       - 356 to 184
+
+  A mismatch sample at one level takes 86 to 90 s. Two samples at tt read
+  +4.211 and +4.330 dBm with the row's own ``at`` and with ``--at``.
+  Counting the agreement bench's own transistor run, the two-tones fall
+  from about 8800 to 2800 CPU seconds on this machine, about 68%. No whole
+  CI run has been made with these changes.
 
 Cut and linear records
   A cut copy of a two-tone record gave an intercept 22 dB off with exit 0,

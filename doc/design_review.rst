@@ -46,7 +46,8 @@ run still to come is also listed in signoff/pending.
      - Drain load of about 60 ohm, tones at -30 and -36 dBm with the slope
        checked, model with drain-voltage and cross terms.
      - twotone at both levels prints iip3_dbm and im3_slope at every
-       corner. core_dc fits the drain and cross terms, the model bench
+       corner, and its 20 mismatch samples at tt record -30 dBm alone.
+       core_dc fits the drain and cross terms, the model bench
        carries them at every corner, and make sweeps runs the agreement
        check at ss and sf (doc/sweeps.rst).
    * - DR4

@@ -14,6 +14,7 @@ def read_levels(folder):
 
     tones = None
     periods = None
+    levels = None
     records = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -22,6 +23,8 @@ def read_levels(folder):
                 tones = (float(fields[1]), float(fields[2]))
             elif fields[:1] == ["periods"] and len(fields) == 2:
                 periods = int(fields[1])
+            elif fields[:1] == ["levels"] and len(fields) == 2 and levels is None:
+                levels = int(fields[1])
             elif fields[:1] == ["record"] and len(fields) == 3:
                 records.append((float(fields[1]), folder / fields[2]))
             else:
@@ -31,8 +34,16 @@ def read_levels(folder):
 
     if tones is None or periods is None:
         raise RecordError(f"{path} lacks the tones or the period count")
-    if len(records) != 2:
-        raise RecordError(f"{path} lists {len(records)} records, two levels expected")
+
+    # the model's deck names no level count and always records two
+    if levels is None:
+        levels = 2
+    if levels not in (1, 2):
+        raise RecordError(f"{path} asks for {levels} levels; the bench records one or two")
+    if len(records) != levels:
+        raise RecordError(f"{path} lists {len(records)} records, {levels} expected")
+    if len({pin for pin, _ in records}) != len(records):
+        raise RecordError(f"{path} lists one level twice")
     return tones, periods, records
 
 
@@ -50,13 +61,15 @@ def main():
         return 1
 
     results.sort(key=lambda result: result.pin_dbm, reverse=True)
-    upper, lower = results
-    slope = im3_slope(upper, lower)
-
+    upper = results[0]
     print(f"iip3_dbm = {upper.iip3_dbm:.3f}")
-    print(f"im3_slope = {slope.worst:.3f}")
-    print(f"im3_slope_low = {slope.low:.3f}")
-    print(f"im3_slope_high = {slope.high:.3f}")
+
+    # the slope needs both levels; mismatch samples record the upper one alone
+    if len(results) == 2:
+        slope = im3_slope(*results)
+        print(f"im3_slope = {slope.worst:.3f}")
+        print(f"im3_slope_low = {slope.low:.3f}")
+        print(f"im3_slope_high = {slope.high:.3f}")
     for result in results:
         name = label(result.pin_dbm)
         print(f"iip3_{name}_dbm = {result.iip3_dbm:.3f}")

@@ -39,9 +39,13 @@ def sample_folders(run, bench, corner="tt"):
         raise RecordError(f"{folder} is missing")
     samples = {}
     for path in folder.iterdir():
-        match = re.fullmatch(rf"{corner}_sample_(\d+)", path.name)
+        # a row's at settings stand between the corner and the sample (tt_twotone_levels_1_sample_3)
+        match = re.fullmatch(rf"{corner}(_[a-z][\w.+-]*?)?_sample_(\d+)", path.name)
         if match and path.is_dir():
-            samples[int(match.group(1))] = path
+            sample = int(match.group(2))
+            if sample in samples:
+                raise RecordError(f"{folder} holds {corner} sample {sample} twice ({samples[sample].name}, {path.name})")
+            samples[sample] = path
     if len(samples) != SAMPLES:
         raise RecordError(f"{folder} holds {len(samples)} {corner} samples, {SAMPLES} expected")
     return dict(sorted(samples.items()))

@@ -262,8 +262,10 @@ def test_floor_margin(margin_db, passes):
             two_tone(times, values, F1, F2, pin, periods=2)
 
 
-def write_levels(folder, records):
+def write_levels(folder, records, levels=None):
     lines = ["tones 3.9E+09 4.1E+09", "periods 2"]
+    if levels is not None:
+        lines.append(f"levels {levels}")
     for level, name in records:
         lines.append(f"record {level} {name}")
     (folder / "twotone_levels.txt").write_text("\n".join(lines) + "\n")
@@ -346,5 +348,104 @@ def test_post_script_missing(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
     (tmp_path / "twotone_levels.txt").unlink()
+    assert twotone.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def figures_of(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def test_post_script_names_two_levels(tmp_path, monkeypatch, capsys):
+    for level in (-30, -36):
+        write_record(tmp_path / f"record_{-level}.txt", *cubic_record(level_amplitude(level)))
+    write_levels(tmp_path, [(-30, "record_30.txt"), (-36, "record_36.txt")], levels=2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.05)
+    assert figures["iip3_dbm"] == figures["iip3_m30_dbm"]
+
+
+def test_post_script_one_level(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "record_30.txt", *cubic_record(level_amplitude(-30)))
+    write_levels(tmp_path, [(-30, "record_30.txt")], levels=1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["iip3_dbm"] == pytest.approx(analytic_iip3_dbm(), abs=0.5)
+    assert figures["iip3_dbm"] == figures["iip3_m30_dbm"]
+    assert not any(name.startswith("im3_slope") or "m36" in name for name in figures)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_post_script_one_level_worse_side(tmp_path, monkeypatch, capsys, side):
+    # a line of half the IM3 product in phase with it lifts that side by 3.5 dB
+    other = {"low": "high", "high": "low"}[side]
+    frequency = {"low": 2 * F1 - F2, "high": 2 * F2 - F1}[side]
+    spur = -0.5 * 0.75 * 0.8 * level_amplitude(-30) ** 3
+    record = cubic_record(level_amplitude(-30), extra=[(frequency, spur)])
+    write_record(tmp_path / "record_30.txt", *record)
+    write_levels(tmp_path, [(-30, "record_30.txt")], levels=1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+
+    worse = figures[f"iip3_{side}_m30_dbm"]
+    better = figures[f"iip3_{other}_m30_dbm"]
+    assert figures["iip3_dbm"] == min(worse, better) == worse
+    assert better - worse == pytest.approx(10 * math.log10(1.5), abs=0.02)
+    assert better == pytest.approx(analytic_iip3_dbm(), abs=0.5)
+
+
+@pytest.mark.parametrize(
+    "levels, records",
+    [
+        (1, [(-30, "record_30.txt"), (-36, "record_36.txt")]),
+        (2, [(-30, "record_30.txt")]),
+        (None, [(-30, "record_30.txt")]),
+        (3, [(-30, "record_30.txt"), (-36, "record_36.txt")]),
+        (0, []),
+        (2, [(-30, "record_30.txt"), (-30, "record_36.txt")]),
+    ],
+)
+def test_post_script_level_count(tmp_path, monkeypatch, capsys, levels, records):
+    for level in (-30, -36):
+        write_record(tmp_path / f"record_{-level}.txt", *cubic_record(level_amplitude(level)))
+    write_levels(tmp_path, records, levels)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "twotone_levels.txt" in captured.err
+
+
+@pytest.mark.parametrize("line", ["levels one", "levels 1.5", "levels", "levels 1 2", "levels 1"])
+def test_post_script_garbled_level_count(tmp_path, monkeypatch, capsys, line):
+    # the last case names the count twice
+    write_record(tmp_path / "record_30.txt", *cubic_record(level_amplitude(-30)))
+    write_levels(tmp_path, [(-30, "record_30.txt")], levels=1)
+    path = tmp_path / "twotone_levels.txt"
+    path.write_text(path.read_text() + line + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "unexpected line" in captured.err
+
+
+def test_post_script_one_level_missing_or_truncated(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path, [(-30, "record_30.txt")], levels=1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert twotone.main() != 0
+    assert capsys.readouterr().out == ""
+
+    times, values = cubic_record(level_amplitude(-30))
+    write_record(tmp_path / "record_30.txt", times[:15000], values[:15000])
+    assert twotone.main() != 0
+    assert capsys.readouterr().out == ""
+
+    text = write_record(tmp_path / "record_30.txt", times, values).read_text()
+    (tmp_path / "record_30.txt").write_text(text[: len(text) // 2 + 7])
     assert twotone.main() != 0
     assert capsys.readouterr().out == ""

@@ -138,12 +138,27 @@ def test_garbled_logs_fail(run, text, message):
         read_iip3_samples(run)
 
 
+def test_sample_names_with_settings(run):
+    # signoff sim --at writes the value as a float
+    for path in (run / "twotone").glob("tt_twotone_levels_1_sample_*"):
+        path.rename(path.with_name(path.name.replace("levels_1_", "levels_1.0_")))
+    samples, _, transistor_dbm = read_iip3_samples(run)
+    assert samples == list(SAMPLES)
+    assert transistor_dbm == pytest.approx(4 + 0.05 * SAMPLES)
+
+
+def test_same_sample_twice_fails(run):
+    shutil.copytree(run / "twotone" / "tt_twotone_levels_1_sample_5", run / "twotone" / "tt_sample_5")
+    with pytest.raises(RecordError, match="tt sample 5 twice"):
+        read_iip3_samples(run)
+
+
 def test_missing_logs_fail(run):
-    (run / "twotone" / "tt_sample_9" / "post.log").unlink()
-    with pytest.raises(RecordError, match="tt_sample_9/post.log is missing"):
+    (run / "twotone" / "tt_twotone_levels_1_sample_9" / "post.log").unlink()
+    with pytest.raises(RecordError, match="tt_twotone_levels_1_sample_9/post.log is missing"):
         read_iip3_samples(run)
     with pytest.raises(RecordError, match="holds no fund_m36_dbm"):
-        read_figures(run / "twotone" / "tt_sample_1" / "post.log", ["iip3_dbm", "fund_m36_dbm"])
+        read_figures(run / "twotone" / "tt_twotone_levels_1_sample_1" / "post.log", ["iip3_dbm", "fund_m36_dbm"])
 
 
 @pytest.mark.parametrize(

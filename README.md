@@ -73,7 +73,12 @@ runs together (1957 s of it the amplifier's benches), while the long sweeps
 ran beside it on three of the cores. A whole `.ci/run` on a clean clone with an empty
 HOME, at commit 1773374 and with the transistor two-tone recording three
 common periods, exited 0 in about 28 minutes (1649 s of sign-off), with the
-same figures and both verdicts SIGNOFF PASS.
+same figures and both verdicts SIGNOFF PASS. The transistor two-tone has
+since been cut to about half its CPU time at each corner, and to about a
+quarter in the 20 mismatch samples, which record the -30 dBm level alone.
+Its figures moved by at most 0.013 dB in IIP3, 0.001 in slope and 0.01 mV in
+drain room over the five corners (doc/design_notes.rst, Two-tone run time).
+No whole CI run has been made since.
 
 The project's own rows hold the plan's budgets and the review's covering
 runs, on the extracted core at every corner (mismatch rows over 20
