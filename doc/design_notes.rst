@@ -449,11 +449,13 @@ Two-tone run time
        - 185.99 to 185.99
        - 356 to 184
 
-  A mismatch sample at one level takes 86 to 90 s. Two samples at tt read
-  +4.211 and +4.330 dBm with the row's own ``at`` and with ``--at``.
-  Counting the agreement bench's own transistor run, the two-tones fall
-  from about 8800 to 2800 CPU seconds on this machine, about 68%. No whole
-  CI run has been made with these changes.
+  A mismatch sample at one level takes 80 to 103 s. A ``signoff sim`` of
+  twotone at tt with the row's own ``at`` read +4.119 to +4.434 dBm over
+  the 20 samples (+4.12 dBm at worst in the sign-off run of the README), and
+  scripts/plot_records.py finds its 20 sample folders. Two samples gave the
+  same figures with ``--at``. Counting the agreement bench's own transistor
+  run, the two-tones fall from about 8800 to 2800 CPU seconds on this
+  machine, about 68%. No whole CI run has been made with these changes.
 
 Cut and linear records
   A cut copy of a two-tone record gave an intercept 22 dB off with exit 0,
