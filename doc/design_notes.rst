@@ -264,6 +264,134 @@ Schematic against the extracted core
        - 229
        - 124 (fs)
 
+The pair's in-device capacitance
+--------------------------------
+
+The merged pair keeps the kit's estimate of its cell's own overlap, fringe
+and gate-to-contact capacitance (pre_layout=1), which Magic's
+capacitance-only extraction does not give back. The merged netlist writes
+the pair's pre_layout as the parameter pair_pre_layout (1 by default, in
+spice/pair_pre_layout.spice), and the bound rows set it to 0.75 and 1.25
+with signoff's ``at`` key. On the release, 0.75 gave K 0.999 at ss and 1.25
+gave 7.64 dB of S21 at ss and 7.95 dB at tt.
+
+Design targets for the bound, beyond its rows, were K of at least 1.02 at
+0.75 and S21 of at least 8.4 dB at 1.25 at every corner, K above 1 at 0.5
+and S21 of at least 8 dB at 1.5. The attempts were searched with a
+Nelder-Mead search over the twelve values of Cc, Cp and both networks, on
+copies of the extracted netlist at every corner and at 0.75, 1 and 1.25,
+scored on the least margin to the bound rows and on x of at most 0.9.
+
+Attempt 1, Mp narrowed
+  Mp 20 fingers of 8.04 um (160.8 um), Cc 25.7 um and Cp 5.9 um square, and
+  the networks retuned with the input resonance near 4.0 GHz and the output
+  one lower. Every bound row held at every corner, thinly: at ss K 1.008 at
+  0.75, S11 -7.15 dB at 0.75 and S21 8.27 dB at 1.25, with x at 0.87. The
+  smaller Ls left less degeneration, so the core ratio error reached +6.6%
+  at ff, and a replica of 1.22 um brought it back to +3.2%, which took K at
+  0.75 to 1.004 at ss. About 100 steps of the search over the networks
+  moved the least margin by less than 0.01 in K or 0.05 dB, because K at
+  the peak with less capacitance and S21 at the band edge with more trade
+  one for one through the networks.
+
+Attempt 2, fewer and wider fingers
+  The RF model's gate resistance grows with the finger width, and the loss
+  it adds at the gates damps the gain peak where K is lowest. With the same
+  widths, Mn in 5 fingers of 13.16 um and Mp in 12 fingers of 13.4 um gave
+  K 1.059 at 0.75 at ss against 1.004, S21 8.25 dB at 1.25 and S11
+  -7.50 dB at 0.75, with NF 0.02 dB higher at 1.25. The wider fingers also
+  raise the current of Mn for the same gate voltage, which the probe on
+  copies of the netlist did not show: the drawn core gave 6.97 mA at tt
+  (+12.4% on 62 iref), 86 mV of OTA margin and 90 mV of headroom at ss. The
+  replica is now 1.37 um, which centres the ratio error between -3.4% (ss)
+  and +4.1% (ff).
+
+Attempt 3, networks retuned on the drawn core
+  With the core current back at 6.26 mA at tt, the networks were searched
+  again on the drawn and extracted core. The result is the design: Lin
+  1.5 nH, Cin 26.3 um, Cdc 40.8 um, L1 3.14 nH, Ls 0.516 nH, Ld 4.81 nH,
+  Cbyp 28.1 um, Rd 37.7 um long (4.9 kohm), Cout 30.9 um, L2 2.24 nH, Cc
+  26.2 um and Cp 5.9 um square. Every bound row holds at every corner. Of
+  the design targets, K at 0.75 reaches 1.011 at ss, 1.015 at tt and
+  1.018 at sf (target 1.02), and S21 at 1.25 reaches 8.31 dB at ss and
+  8.36 dB at sf (target 8.4). K at 0.5 is 0.95 to 0.98 and S21 at 1.5 is
+  7.79 dB at ss and 7.81 dB at sf, so those two targets are missed. The
+  limit is still the pair's own capacitance, and x (0.875 at ss) is held
+  under 0.9 for the IIP3 budget.
+
+The figures below come from ``signoff sim`` of sparam and noise at every
+corner, at commit 77af791, on the project's extraction. Cgg and Cgd are the
+pair's at its operating point at 1 GHz, from copies of Mn and Mp in the
+sparam deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pre_layout
+     - S21 min (dB), worst corner
+     - S11 max (dB), worst corner
+     - K min, worst corner
+     - ripple (dB), worst corner
+     - NF (dB), ss
+     - Mn Cgg / Mp Cgd (fF), tt
+   * - 0
+     - 8.66 (ss)
+     - -5.15 (ss)
+     - 0.835 (sf)
+     - 2.15 (sf)
+     - 3.93
+     - 52.7 / 44.2
+   * - 0.5
+     - 8.62 (ss)
+     - -6.59 (ss)
+     - 0.953 (ss)
+     - 1.53 (sf)
+     - 3.92
+     - 67.8 / 56.2
+   * - 0.75
+     - 8.55 (ss)
+     - -7.29 (ss)
+     - 1.011 (ss)
+     - 1.26 (sf)
+     - 3.93
+     - 75.3 / 62.2
+   * - 1
+     - 8.45 (ss)
+     - -7.96 (ss)
+     - 1.070 (ss)
+     - 1.03 (sf)
+     - 3.96
+     - 82.8 / 68.1
+   * - 1.25
+     - 8.31 (ss)
+     - -8.57 (ss)
+     - 1.129 (ss)
+     - 1.11 (ff)
+     - 4.00
+     - 90.4 / 74.1
+   * - 1.5
+     - 7.79 (ss)
+     - -9.11 (ss)
+     - 1.188 (ss)
+     - 1.29 (ff)
+     - 4.05
+     - 97.9 / 80.1
+
+K times abs(S21), both at K's own frequency, runs from 3.05 (ss) to 3.59
+(ff) at 0.75 and from 3.11 (ss) to 3.63 (ff) at 1. Magic's finger form
+(``-D merged=""``, every finger its own device with pre_layout=0) gives
+9.01 to 10.44 dB of S21, S11 up to -5.98 dB and K of 0.844 to 0.870, and
+NF of 2.12 to 3.22 dB. These two extremes are records, not rows.
+
+Circuit fault that moves the model
+  mrep_width_slip enters the replica 1.27 um wide instead of 1.37 um, in
+  the schematic and the layout alike. ``signoff sim`` of core_dc on a
+  patched copy gave core_ratio_error_pct of +8.5% at tt, +11.8% at ff and
+  +7.9% at fs, so core_ratio fails on its figure with the operating point
+  valid. ``signoff sim`` of the model bench at tt gave model.iip3_dbm of
+  +3.75 dBm on the patched copy against +3.94 dBm on the clean design,
+  with x at 0.803 against 0.815.
+
 Model of the core
 -----------------
 
