@@ -19,8 +19,8 @@ hold the shared drain at vdd/2. The drawn core (lna_core) holds the pair,
 the bias, the servo and the decoupling. The coils stay outside it.
 
 Every figure on this page comes from one ``make signoff`` run at commit
-5333633 on 2026-12-23 (``signoff run signoff/penrix.toml``, SIGNOFF PASS),
-unless the row names another run. The amplifier's rows run on the project's
+ccdb104 on 2026-12-24 (``signoff run signoff/penrix.toml``, every spec item
+passed), unless the row names another run. The amplifier's rows run on the project's
 extraction of the drawn lna_core inside penrix_lna, with the input and
 output networks and the coils as schematics. Rows marked model run on the
 core's Verilog-A model fitted from the extracted core of the same corner or
@@ -111,6 +111,57 @@ from the run's values.csv.
 
 .. image:: plots/noise.png
 
+In-device capacitance
+---------------------
+
+The merged Mn and Mp keep the kit's estimate of their cells' own overlap,
+fringe and gate-to-contact capacitance (pre_layout=1), which Magic's
+capacitance-only extraction does not give back. The bound rows scale that
+estimate on the merged pair by 0.75 and 1.25 at every corner. At tt the
+pair's Cgg of Mn and Cgd of Mp at the operating point are 75.3 and 62.2 fF
+at 0.75, 82.8 and 68.1 fF at 1, and 90.4 and 74.1 fF at 1.25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Typical
+     - Greatest
+     - Bound
+   * - K, 0.1 to 20 GHz, pre_layout 0.75
+     - 1.011 (ss)
+     - 1.015
+     - 1.039 (fs)
+     - at least 1.0
+   * - S11, 3.1 to 4.85 GHz, pre_layout 0.75
+     - -9.11 dB (fs)
+     - -8.70 dB
+     - -7.29 dB (ss)
+     - at most -7 dB
+   * - S21, 3.1 to 4.85 GHz, pre_layout 1.25
+     - 8.31 dB (ss)
+     - 8.80 dB
+     - 9.08 dB (ff)
+     - at least 8.2 dB
+   * - NF at 4 GHz, pre_layout 1.25
+     - 2.77 dB (ff)
+     - 3.39 dB
+     - 4.00 dB (ss)
+     - at most 5 dB
+   * - S21 ripple, pre_layout 1 and 1.25
+     - 0.69 dB (ss, 1.25)
+     - 0.92 and 0.95 dB
+     - 1.11 dB (ff, 1.25)
+     - at most 1.2 dB
+
+Two further cases are records, not rows (``signoff sim`` of sparam and noise
+at the same commit). With pre_layout=0 on the merged pair, which is
+signoff's own convention for Magic's devices, K falls to 0.835 to 0.859 and
+S11 rises to -5.15 dB (ss). Magic's finger form, every finger its own
+device, gives 9.01 to 10.44 dB of S21, S11 up to -5.98 dB and K of 0.844 to
+0.870. doc/design_notes.rst has the whole sweep from 0 to 1.5.
+
 Linearity and the model
 -----------------------
 
@@ -134,22 +185,22 @@ fits the model, and runs the two-tone of the amplifier on it.
      - Result
      - Bound
    * - IIP3, model against the transistor two-tone of the extracted amplifier
-     - +4.38 against +4.34 dBm, 0.04 dB apart
+     - +3.94 against +3.77 dBm, 0.17 dB apart
      - at most 2 dB
    * - S21 of the model amplifier against the extracted amplifier at 3.1, 4 and 4.85 GHz
-     - 0.03 dB
+     - 0.02 dB
      - at most 0.3 dB
    * - S11, same frequencies
-     - 0.17 dB
+     - 0.10 dB
      - at most 0.3 dB
    * - IM3 of the model with every second- and third-order term at zero
-     - -187.4 dBm, 96.9 dB under the real run at -30 dBm per tone
+     - -189.6 dBm, 100.5 dB under the real run at -30 dBm per tone
      - at least 30 dB under
    * - second-order products at 200 MHz and 8 GHz, model less transistors
-     - -1.3 dB and +0.9 dB
+     - -0.3 dB and -0.3 dB
      - printed
    * - rms error of the admittance fit, relative to the diagonal
-     - 0.17%
+     - 0.08%
      - printed
 
 The same comparison at ss and sf, run by ``make sweeps`` (doc/sweeps.rst),
@@ -175,21 +226,33 @@ Mismatch
      - Greatest
      - Bound
    * - IIP3 on the model
-     - +4.18 dBm
-     - +4.46 dBm
+     - +3.78 dBm
+     - +4.09 dBm
      - at least -6 dBm
-   * - IIP3 of the transistor two-tone
-     - +4.12 dBm
-     - +4.43 dBm
+   * - IIP3 of the transistor two-tone, -30 dBm per tone
+     - +3.65 dBm
+     - +3.89 dBm
      - at least -1 dBm (own row)
    * - settled drain against vdd/2
-     - +0.45 mV
-     - +6.31 mV
+     - +0.64 mV
+     - +6.56 mV
      - within 12 mV (own row)
    * - net difference-frequency g2 against Mn's alone
-     - -25.8 dB
-     - -14.8 dB
+     - -11.3 dB
+     - -9.5 dB
      - at most -6 dB (own row)
+   * - core current
+     - 5.92 mA
+     - 6.64 mA
+     - printed (6.26 mA nominal)
+   * - supply power, iref included
+     - 7.27 mW
+     - 8.14 mW
+     - at most 10 mW (own row)
+
+The core current's spread comes mostly from the replica Mrep, a single
+1.37/0.13 device. Three of the 20 samples run over the plan's 6.5 mA, and
+the sample with the highest current (sample 15, 6.64 mA) draws 8.14 mW.
 
 .. image:: plots/iip3_histogram.png
 
@@ -225,10 +288,10 @@ of the same run. Both close on the transistor benches within 0.05 dB.
 Start-up and the servo
 ----------------------
 
-The servo holds the shared drain at vdd/2 with a crossover of 0.59 to
-1.60 MHz. Its phase margin is at least 56.1 deg and its gain margin at least
-23.3 dB (ff). From the end of a supply ramp the drain settles within 2% of
-vdd around vdd/2 in at most 6.96 us (ss), and in at most 11.1 us (ss) when
+The servo holds the shared drain at vdd/2 with a crossover of 0.54 to
+1.51 MHz. Its phase margin is at least 58.1 deg and its gain margin at least
+24.7 dB (ff). From the end of a supply ramp the drain settles within 2% of
+vdd around vdd/2 in at most 4.62 us (ss), and in at most 9.24 us (ss) when
 the reference current arrives 5 us after the ramp.
 
 .. image:: plots/startup.png
@@ -237,8 +300,11 @@ Layout
 ------
 
 lna_core is drawn by layout/lna_core.py from the kit's PCells, 220 by 220 um
-(48523 um^2). It has zero DRC errors and an LVS match of 33 devices and 7
-ports (``signoff run signoff/penrix_core.toml``, SIGNOFF PASS, same run).
+(48523 um^2). It has zero DRC errors, an LVS match and a LEF abstract that
+the lef check accepts (``signoff run signoff/penrix_core.toml``, SIGNOFF
+PASS, same run). The LEF is written from the GDS by layout/lna_core_lef.py
+(``make lef``, build/lef/lna_core.lef): each port is a pin on the metal under
+its label in the top cell, and every other metal shape is an obstruction.
 
 .. image:: plots/lna_core_layout.png
 
@@ -249,13 +315,17 @@ Application notes
   drawn core. Coils of lower Q lower S21 and raise NF, mostly through L1 and
   Lin, which carry 26% of the excess noise at tt.
 - The benches feed vdd through 0.5 ohm and 1 nH. The core's damped
-  decoupling keeps the supply impedance at most 1.24 ohm in band and 4.95
+  decoupling keeps the supply impedance at most 1.24 ohm in band and 5.02
   ohm up to 20 GHz with that feed. A supply with more inductance needs its
   own decoupling at the IP.
-- The reference current sets the core current at 62 times iref (6.34 mA at
-  tt, within +4.4% of that ratio at every corner). The servo starts only
-  once iref is present.
+- The reference current sets the core current at 62 times iref (6.26 mA at
+  tt, from -3.4% to +4.1% of that ratio over the corners). The servo starts
+  only once iref is present.
 - IIP3 figures are referred to the available source power per tone of a
   50 ohm source, not to the power delivered into the amplifier's input.
+- The rows rest on the kit's estimate of the pair's own overlap and fringe
+  capacitance. A layout of the pair whose in-cell capacitance differs from
+  that estimate by more than 25% either way is outside the bound that was
+  run (see In-device capacitance).
 - The release holds no logic. The gain-step bypass and its control come
   with the next release.

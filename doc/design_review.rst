@@ -450,6 +450,9 @@ truth, with the cases below.
      - CI took 255 CPU minutes against a 30-minute aim, about 200 of them
        in the 25 transistor two-tones.
      - minor
-     - The 20 mismatch samples of the transistor two-tone record one level,
-       because the slope row is judged at every corner on the nominal runs.
+     - The 20 mismatch samples of the transistor two-tone record -30 dBm
+       alone, because the slope row is judged at every corner on the
+       nominal runs. Every two-tone settles one 10 ns period and records
+       two, at a 1.25 ps step, which moved no figure by more than 0.013 dB
+       (doc/design_notes.rst, two-tone run time).
      - The clean-clone .ci/run, with its wall time in the README.

@@ -30,55 +30,58 @@ Systems" (Section II).
 
 ## Results
 
-The datasheet is doc/datasheet.rst. Extracted figures come from one
-`make signoff` run at commit 5333633 (signoff run of signoff/penrix.toml,
-SIGNOFF PASS), on the project's extraction of the drawn lna_core inside
-penrix_lna with its coils; the input and output networks stay schematic.
-Model figures come from the same run, on the Verilog-A model fitted at each
-corner and sample from that run's own core_dc and core_ac on the extracted
-core. Schematic figures come from one run of every bench at every corner on
-the schematic core with the estimated wire loads attached inside lna_core,
-made before the layout and before the input and output networks were
-retuned on the extracted core (Lin, Ls, L2, Cbyp and Rd differ;
-doc/design_notes.rst). "Worst" is the worst of the five corners (tt, ss, ff,
-sf, fs). IIP3 is referred to the available source power per tone.
+The datasheet is doc/datasheet.rst. Extracted and model figures come from
+one `make signoff` run at commit ccdb104 (`signoff run
+signoff/penrix.toml`, every one of its 49 spec items passed), on the
+project's extraction of the drawn lna_core inside penrix_lna with its coils;
+the input and output networks stay schematic. Its faults check stopped on
+cdc_decimal_slip, whose patch still named the old Cdc; the next commit
+mends the patch, and the clean-clone CI below runs every fault. Model
+figures are on the Verilog-A model fitted at each corner and sample from
+that run's own core_dc and core_ac on the extracted core. Schematic figures
+come from `signoff sim --schematic` of the same benches at the same commit,
+with the estimated wire loads attached inside lna_core. "Worst" is the
+worst of the five corners (tt, ss, ff, sf, fs). IIP3 is referred to the
+available source power per tone.
 
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst | bench |
 |---|---|---|---|---|---|---|
-| S21, 3.1 to 4.85 GHz | at least 8 dB | 8.86 dB | 8.52 dB (sf) | 8.57 dB | 8.22 dB (sf) | sparam |
-| S11, 3.1 to 4.85 GHz | at most -7 dB | -9.52 dB | -8.42 dB (ss) | -9.62 dB | -8.41 dB (ss) | sparam |
-| NF at 4 GHz | at most 5.0 dB | 3.12 dB | 3.61 dB (sf) | 3.03 dB | 3.52 dB (sf) | noise |
-| Rollett K, 0.1 to 20 GHz | above 1 | 1.066 | 1.057 (ss) | 1.067 | 1.054 (ss) | sparam |
-| \|delta\|, 0.1 to 20 GHz | below 1 | 0.587 | 0.587 | 0.570 | 0.570 | sparam |
-| supply power, iref included | at most 10 mW at tt | 7.72 mW | | 7.77 mW | | startup |
-| transducer gain of a 4 GHz tone | at least 8 dB | 10.11 dB | 9.65 dB (ss) | 9.88 dB | 9.44 dB (ss) | function |
-| servo phase margin | at least 45 deg | 65.3 deg | 56.7 deg (ff) | 64.5 deg | 56.1 deg (ff) | servo_loop |
-| servo gain margin | at least 10 dB | 27.5 dB | 22.7 dB (ff) | 28.3 dB | 23.3 dB (ff) | servo_loop |
-| start-up to within 2% of vdd/2 | at most 20 us | 4.41 us | 6.90 us (ss) | 4.45 us | 6.96 us (ss) | startup |
-| IIP3 on the model | at least -7 dBm | | | +4.38 dBm (model) | +2.45 dBm (ss, model) | model |
-| IIP3 on the model, 20 mismatch runs | at least -6 dBm at tt | | | | +4.18 dBm (model) | model |
-| model against transistors | within 2 dB at tt | | | 0.04 dB | | agreement |
-| IIP3 of the transistor two-tone (stretch) | at least 0 dBm at tt | +3.96 dBm | +2.07 dBm (ss) | +4.34 dBm | +2.44 dBm (ss) | twotone |
-| NF at 4 GHz (stretch) | at most 3.5 dB at tt | 3.12 dB | | 3.03 dB | | noise |
+| S21, 3.1 to 4.85 GHz | at least 8 dB | 9.16 dB | 8.37 dB (ss) | 9.18 dB | 8.45 dB (ss) | sparam |
+| S11, 3.1 to 4.85 GHz | at most -7 dB | -8.23 dB | -7.45 dB (ss) | -9.72 dB | -7.96 dB (ss) | sparam |
+| NF at 4 GHz | at most 5.0 dB | 3.51 dB | 4.12 dB (ss) | 3.35 dB | 3.96 dB (ss) | noise |
+| Rollett K, 0.1 to 20 GHz | above 1 | 1.031 | 1.026 (ss) | 1.075 | 1.070 (ss) | sparam |
+| \|delta\|, 0.1 to 20 GHz | below 1 | 0.685 | 0.685 | 0.685 | 0.685 | sparam |
+| supply power, iref included | at most 10 mW at tt | 7.67 mW | | 7.67 mW | | startup |
+| transducer gain of a 4 GHz tone | at least 8 dB | 10.37 dB | 9.53 dB (ss) | 10.01 dB | 9.25 dB (ss) | function |
+| servo phase margin | at least 45 deg | 67.9 deg | 58.7 deg (ff) | 67.1 deg | 58.1 deg (ff) | servo_loop |
+| servo gain margin | at least 10 dB | 28.9 dB | 23.9 dB (ff) | 30.0 dB | 24.7 dB (ff) | servo_loop |
+| start-up to within 2% of vdd/2 | at most 20 us | 2.40 us | 4.59 us (ss) | 2.43 us | 4.62 us (ss) | startup |
+| IIP3 on the model | at least -7 dBm | | | +3.94 dBm (model) | +2.42 dBm (ss, model) | model |
+| IIP3 on the model, 20 mismatch runs | at least -6 dBm at tt | | | | +3.78 dBm (model) | model |
+| model against transistors | within 2 dB at tt | | | 0.17 dB | | agreement |
+| IIP3 of the transistor two-tone (stretch) | at least 0 dBm at tt | +3.15 dBm | +1.81 dBm (ss) | +3.77 dBm | +2.34 dBm (ss) | twotone |
+| NF at 4 GHz (stretch) | at most 3.5 dB at tt | 3.51 dB | | 3.35 dB | | noise |
 
-Every row of the specification is met. `make signoff` ends with SIGNOFF PASS
-for both configurations, and signoff/pending is empty. `signoff run
---release`, run once on each configuration at commit 1929635 (its fault
-runs read penrix/ as it stands at 2424d08, which only merges two readers and
-two runners), reports
-SIGNOFF PASS for penrix_core (lock, pex, lvs, drc, spec and faults passed)
-and SIGNOFF PASS for penrix (lock, 43 of 43 spec items and 4 of 4 faults
-passed), with nothing open. Its wall time on 8 cores was 2041 s for the two
-runs together (1957 s of it the amplifier's benches), while the long sweeps
-ran beside it on three of the cores. A whole `.ci/run` on a clean clone with an empty
-HOME, at commit 1773374 and with the transistor two-tone recording three
-common periods, exited 0 in about 28 minutes (1649 s of sign-off), with the
-same figures and both verdicts SIGNOFF PASS. The transistor two-tone has
-since been cut to about half its CPU time at each corner, and to about a
-quarter in the 20 mismatch samples, which record the -30 dBm level alone.
-Its figures moved by at most 0.013 dB in IIP3, 0.001 in slope and 0.01 mV in
-drain room over the five corners (doc/design_notes.rst, Two-tone run time).
-No whole CI run has been made since.
+Every row of the specification is met on the extracted core, and `make
+signoff` ends with SIGNOFF PASS for penrix_core. The rows on extracted
+transistors rest on the kit's estimate of the pair's own overlap, fringe
+and gate-to-contact capacitance (pre_layout=1 on the merged Mn and Mp),
+which Magic's capacitance-only extraction does not give back. The bound
+rows below scale that estimate by 0.75 and 1.25 on the merged pair
+(pair_pre_layout, set with signoff's `at` key) and hold at every corner.
+Two records are kept beside them and are not rows: with signoff's own
+convention (pre_layout=0 on the merged pair) K falls to 0.835 to 0.859 and
+S11 rises to -5.15 dB at ss, and Magic's finger form, where every finger is
+its own device, gives 9.01 to 10.44 dB of S21, S11 up to -5.98 dB and K of
+0.844 to 0.870 (doc/design_notes.rst, the pair's in-device capacitance).
+
+| row | bound | extracted tt | extracted worst | bench |
+|---|---|---|---|---|
+| K with the pair's pre_layout at 0.75 | at least 1.0 | 1.015 | 1.011 (ss) | sparam |
+| S11 with the pair's pre_layout at 0.75 | at most -7 dB | -8.70 dB | -7.29 dB (ss) | sparam |
+| S21 with the pair's pre_layout at 1.25 | at least 8.2 dB | 8.80 dB | 8.31 dB (ss) | sparam |
+| NF with the pair's pre_layout at 1.25 | at most 5 dB | 3.39 dB | 4.00 dB (ss) | noise |
+| S21 ripple, pre_layout 1 and 1.25 | at most 1.2 dB | 0.95 dB | 1.11 dB (ff, 1.25) | sparam |
 
 The project's own rows hold the plan's budgets and the review's covering
 runs, on the extracted core at every corner (mismatch rows over 20
@@ -86,76 +89,83 @@ fixed-seed samples at tt).
 
 | row | bound | extracted tt | extracted worst (corner) | bench |
 |---|---|---|---|---|
-| lowest real part of Z(gn), 1 to 6 GHz | at least 0 ohm | 8.73 ohm | 8.00 ohm (sf) | zin |
-| gate voltage gain x at 4 GHz | 0.65 to 0.9 | 0.749 | 0.685 (ff), 0.824 (ss) | zin |
-| load seen by the drain at 4 GHz | at most 120 ohm | 35.3 ohm | 38.4 ohm (ff) | zin |
+| lowest real part of Z(gn), 1 to 6 GHz | at least 0 ohm | 22.96 ohm | 21.59 ohm (sf) | zin |
+| gate voltage gain x at 4 GHz | 0.65 to 0.9 | 0.817 | 0.761 (ff), 0.875 (ss) | zin |
+| load seen by the drain at 4 GHz | at most 120 ohm | 27.1 ohm | 28.4 ohm (ff) | zin |
 | vdd impedance in band | at most 1.5 ohm | 1.17 ohm | 1.24 ohm (ss) | supply |
-| vdd impedance peak, 0.1 to 20 GHz | at most 10 ohm | 4.80 ohm | 4.95 ohm (sf) | supply |
-| servo crossover | 0.5 to 2 MHz | 0.96 MHz | 0.59 MHz (ss), 1.60 MHz (ff) | servo_loop |
-| non-dominant poles over crossover | at least 6 | 14.6 | 10.3 (ff) | servo_loop |
-| OTA DC gain | at least 34 dB | 36.2 dB | 34.8 dB (sf) | startup |
-| OTA output above its low limit | at least 100 mV | 339 mV | 142 mV (ss) | startup |
-| OTA output below its high limit | at least 100 mV | 241 mV | 128 mV (ff) | startup |
-| start-up with iref 5 us late | at most 20 us | | 11.1 us (ss) | startup |
-| vds - vdsat of the bias and servo devices | at least 100 mV | 229 mV | 124 mV (fs) | headroom |
-| core current | at most 6.5 mA at tt | 6.34 mA | | core_dc |
-| core current against 62 iref | within 5% | +2.2% | +4.4% (ff) | core_dc |
-| replica branch share | at most 3% | 1.58% | 1.63% (ss) | core_dc |
-| IM3 slope, -36 to -30 dBm | 2.7 to 3.3 | 3.019 | 3.024 (fs) | twotone |
-| drain margin less the two-tone peak | at least 100 mV | 241 mV | 169 mV (sf) | twotone |
-| net difference-frequency g2 against Mn's (stretch) | at most -10 dB | -18.0 dB | -13.9 dB (fs) | core_dc |
-| drain error, 20 samples | within 12 mV | | 6.3 mV | startup |
-| transistor IIP3, 20 samples | at least -1 dBm | | +4.12 dBm | twotone |
+| vdd impedance peak, 0.1 to 20 GHz | at most 10 ohm | 4.86 ohm | 5.02 ohm (sf) | supply |
+| servo crossover | 0.5 to 2 MHz | 0.89 MHz | 0.54 MHz (ss), 1.51 MHz (ff) | servo_loop |
+| non-dominant poles over crossover | at least 6 | 15.8 | 11.0 (ff) | servo_loop |
+| OTA DC gain | at least 34 dB | 36.3 dB | 34.8 dB (sf) | startup |
+| OTA output above its low limit | at least 100 mV | 310 mV | 112 mV (ss) | startup |
+| OTA output below its high limit | at least 100 mV | 269 mV | 155 mV (ff) | startup |
+| start-up with iref 5 us late | at most 20 us | 7.22 us | 9.24 us (ss) | startup |
+| vds - vdsat of the bias and servo devices | at least 100 mV | 240 mV | 116 mV (ss) | headroom |
+| core current | at most 6.5 mA at tt | 6.26 mA | | core_dc |
+| core current against 62 iref | within 5% | +0.9% | -3.4% (ss), +4.1% (ff) | core_dc |
+| replica branch share | at most 3% | 1.60% | 1.67% (ss) | core_dc |
+| IM3 slope, -36 to -30 dBm | 2.7 to 3.3 | 3.012 | 3.009 (ss) | twotone |
+| drain margin less the two-tone peak | at least 100 mV | 232 mV | 157 mV (sf) | twotone |
+| net difference-frequency g2 against Mn's (stretch) | at most -10 dB | -10.6 dB | -8.6 dB (fs, missed) | core_dc |
+| drain error, 20 samples | within 12 mV | | 6.6 mV | startup |
+| supply power, 20 samples | at most 10 mW | | 8.14 mW | startup |
+| transistor IIP3, 20 samples (-30 dBm alone) | at least -1 dBm | | +3.65 dBm | twotone |
 | g1, g2, g3 of Mn and Mp, 20 samples | bounds in signoff/penrix.toml | | all met | core_dc |
-| net g2 against Mn's, 20 samples | at most -6 dB | | -14.8 dB | core_dc |
-| model S21 against the extracted amplifier, 3.1, 4 and 4.85 GHz | within 0.3 dB at tt | 0.03 dB | | agreement |
-| model S11 against the extracted amplifier, same frequencies | within 0.3 dB at tt | 0.17 dB | | agreement |
-| model IM3 floor under the real IM3 at -30 dBm | at least 30 dB at tt | 96.9 dB | | agreement |
+| net g2 against Mn's, 20 samples | at most -6 dB | | -9.5 dB | core_dc |
+| model S21 against the extracted amplifier, 3.1, 4 and 4.85 GHz | within 0.3 dB at tt | 0.02 dB | | agreement |
+| model S11 against the extracted amplifier, same frequencies | within 0.3 dB at tt | 0.10 dB | | agreement |
+| model IM3 floor under the real IM3 at -30 dBm | at least 30 dB at tt | 100.5 dB | | agreement |
+
+The stretch row on the net g2 misses at fs (-8.6 dB against -10 dB): with
+the pair in wider fingers Mn's g2 grows at the fast-NMOS corner more than
+Mp's. It gates nothing, and the mismatch row on the same figure holds.
 
 ![S-parameters and Rollett K at every corner](doc/plots/sparam.png)
 
 The plots in doc/plots are generated by `make plots` (scripts/plot_*.py) from
-the records of the same `make signoff` run, the long sweeps and the GDS.
+the records of a `make signoff` run, the long sweeps and the GDS.
 
 ## Planted faults
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy
-of the project, and whose row must then fail. Every one is caught in the run
-above.
+of the project, and whose row must then fail.
 
 | fault | slip | row that fails |
 |---|---|---|
 | servo_inputs_swapped | the OTA's inputs swapped in the schematic and the layout | startup |
 | shunt_coil_on_drain | L2's top pin on the drain, so the drain is tied to vss at DC | s21 (operating point off) |
-| cdc_decimal_slip | Cdc drawn 7.25 um square instead of 72.5 um | nf |
+| cdc_decimal_slip | Cdc drawn 4.08 um square instead of 40.8 um | nf |
+| mrep_width_slip | the replica entered and drawn 1.27 um wide instead of 1.37 um | core_ratio |
 | model_tone_level_slip | the model two-tone's level converted with 10^(p/20) | iip3 |
 | layout_drain_via | the via row between the Metal3 and Metal4 drain bars left out (signoff/penrix_core.toml) | lvs |
 
-No slip of a single part of the amplifier was found that fails the iip3 row
-on its figure, so the model's fault sits in the model's own two-tone source
-(doc/design_notes.rst, Model fault).
+mrep_width_slip raises the core current to about 67 iref and moves the
+model's IIP3 at tt from +3.94 to +3.75 dBm (doc/design_notes.rst).
 
 ## The drawn core
 
 lna_core is drawn by layout/lna_core.py from the kit's PCells: 220 by 220 um
-(48523 um^2), with zero DRC errors, an LVS match of 33 devices and 7 ports,
-and 2135 fF of extracted wiring capacitance (signoff/penrix_core.toml,
-SIGNOFF PASS). The layout fault tests/faults/layout_drain_via.patch is caught
-by lvs. Magic extracts every finger of the rfnmos and rfpmos cells as its own
-ng=1 device, which the RF model treats as an edge finger, so the amplifier's
+(48523 um^2), with zero DRC errors, an LVS match and a LEF abstract that
+signoff's lef check accepts (signoff/penrix_core.toml, SIGNOFF PASS). The
+LEF (build/lef/lna_core.lef) is written from the GDS by
+layout/lna_core_lef.py (`make lef`): its pins are the metal under the top
+cell's port labels, and every other metal shape is an obstruction. The
+layout fault tests/faults/layout_drain_via.patch is caught by lvs. Magic
+extracts every finger of the rfnmos and rfpmos cells as its own ng=1
+device, which the RF model treats as an edge finger, so the amplifier's
 rows are signed off on the project's own extraction: `make extract` runs
-`signoff extract` and penrix/merge_rf.py, which sums the fingers of Mn and Mp
-into one device each with Magic's diffusion and keeps every other device and
-every wiring capacitance as Magic gives them. The merged devices keep the
-calibrated cell form (pre_layout=1), because the capacitance-only extraction
-does not put back the cell's own overlap and fringe capacitance. Magic's own
-finger form, run once beside it, gives 9.99 to 10.66 dB of S21, S11 up to
--6.23 dB and K of 0.81 to 0.84 (doc/design_notes.rst).
+`signoff extract` and penrix/merge_rf.py, which sums the fingers of Mn and
+Mp into one device each with Magic's diffusion and keeps every other device
+and every wiring capacitance as Magic gives them. The merged devices keep
+the calibrated cell form, with pre_layout set by the parameter
+pair_pre_layout (1 by default), because the capacitance-only extraction
+does not put back the cell's own overlap and fringe capacitance.
 
 ![lna_core](doc/plots/lna_core_layout.png)
 
-This release holds no logic (the gain-step bypass comes with the next one),
-so no OpenROAD flow is built.
+This release holds no logic (the gain-step bypass and its sequencer come
+with the next one), so no OpenROAD flow is built. signoff/pending lists the
+parts of that release that are not built yet.
 
 ## Commands
 
@@ -187,8 +197,9 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
 which CI prints after the run. While designing, run one bench at one corner,
 for example `signoff sim signoff/penrix.toml sparam --corner tt`.
 
-Outside CI, `make crossings` runs each block's shortest benches at the
-crossings of the specification's ranges and writes doc/crossings.rst,
+`make lef` writes the drawn core's LEF abstract. Outside CI, `make
+crossings` runs each block's shortest benches at the crossings of the
+specification's ranges and writes doc/crossings.rst,
 `make sweeps` runs the long sweeps on the model and writes doc/sweeps.rst,
 `make budget` writes doc/error_budget.rst from the records of a
 `make signoff` run, and `make plots` draws the datasheet's plots from the
@@ -200,7 +211,7 @@ same records.
 |---|---|
 | xschem/ | leaf cells: input_match, rf_pair, bias_mirror, servo, decap, output_match, and the coil symbol |
 | spice/ | levels above the leaves (lna_core, penrix_lna) and the coil model |
-| layout/ | the script that draws lna_core |
+| layout/ | the scripts that draw lna_core and write its LEF abstract |
 | benches/ | ngspice decks, one per bench |
 | model/ | the Verilog-A model of the core |
 | penrix/ | measurement code run by the benches (IIP3 extractor, single-tone gain, core coefficient fit), the model's fit and its command benches (model, agreement), the error budget, the sweeps and the merge of the extracted RF fingers |
