@@ -54,8 +54,10 @@ def run(bench, corner, reuse=False):
         result = subprocess.run(command, capture_output=True, text=True)
         stdout, returncode = result.stdout, result.returncode
         log.write_text(result.stdout + result.stderr)
+    # sim exits non-zero when a row misses, and its values are still the record
     values = folder / "spec" / "values.csv"
-    if returncode != 0 or not values.is_file():
+    missed = any(line.startswith("row ") and ", missed" in line for line in stdout.splitlines())
+    if not values.is_file() or (returncode != 0 and not missed):
         return bench, corner, None, stdout.strip().splitlines()[-1:] or ["no output"]
     with values.open() as handle:
         rows = list(csv.DictReader(handle))
@@ -133,6 +135,10 @@ def main(reuse=False):
                     for line in path.open() if line.startswith("* lna_core,")})
     lines += ["", f"The core in this run: {', '.join(cores) or 'not recorded'}. The input and output",
               "networks are simulated from their schematics.", ""]
+    misses = [f"{bench} {row} at {corner}: {cells[corner][0]}" for (bench, row, _), cells in sorted(table.items())
+              for corner in corners if cells.get(corner, ("", "", ""))[1] == "missed"]
+    if misses:
+        lines += ["Rows missed at a crossing:", ""] + [f"- {miss}" for miss in misses] + [""]
     if failures:
         lines += ["Benches that gave no figure:", ""] + [f"- {failure}" for failure in failures] + [""]
     DOC.write_text("\n".join(lines))
