@@ -37,9 +37,9 @@ rout_dc out_choke out 1e12
 
 * cp and cc alone, as drawn in rf_pair, so that their admittance can be taken out
 vcc_probe cc_top 0 dc 0 ac 1
-xcc_probe cc_top 0 cap_cmim w=26.2e-6 l=26.2e-6 m=1
+xcc_probe cc_top 0 cap_cmim w=26.7e-6 l=26.7e-6 m=1
 vcp_probe cp_top 0 dc 0 ac 1
-xcp_probe cp_top 0 cap_cmim w=5.9e-6 l=5.9e-6 m=1
+xcp_probe cp_top 0 cap_cmim w=6e-6 l=6e-6 m=1
 
 .control
 set num_threads=1

@@ -9,8 +9,8 @@ import sg13g2_pycell_lib
 # device sizes in um
 MN = dict(w=65.8, l=0.13, ng=5)
 MP = dict(w=160.8, l=0.13, ng=12)
-CC = 26.2
-CP = 5.9
+CC = 26.7
+CP = 6
 MREP = dict(w=1.37, l=0.13)
 MTAP = dict(w=0.3, l=0.13)
 MPB = dict(w=100.0, l=2.0, ng=25)

@@ -9,7 +9,7 @@ xout out rfout vss output_match
 
 * the model with cp and cc, as lna_core stands in the amplifier
 .subckt penrix_model_core gn sn gp out vdd vss
-xcc gn gp cap_cmim w=26.2e-6 l=26.2e-6 m=1
-xcp gn sn cap_cmim w=5.9e-6 l=5.9e-6 m=1
+xcc gn gp cap_cmim w=26.7e-6 l=26.7e-6 m=1
+xcp gn sn cap_cmim w=6e-6 l=6e-6 m=1
 ncore gn sn gp out vdd vss lna_core_fit
 .ends

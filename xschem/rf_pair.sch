@@ -18,10 +18,10 @@ C {devices/lab_pin.sym} 220 -80 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l6 lab=gp}
 C {devices/lab_pin.sym} 220 -20 0 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cc model=cap_cmim w=26.2e-6 l=26.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cc model=cap_cmim w=26.7e-6 l=26.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=gp}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cp model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cp model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l12 lab=sn}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=gn}
