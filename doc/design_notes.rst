@@ -392,6 +392,14 @@ Circuit fault that moves the model
   +3.75 dBm on the patched copy against +3.94 dBm on the clean design,
   with x at 0.803 against 0.815.
 
+Two layout builds at once
+  With mrep_width_slip beside servo_inputs_swapped, two fault copies drew
+  lna_core at the same time, and one build stopped on a missing
+  /tmp/bondpad_code_pre.py. The kit's PCell library writes its preprocessed
+  modules into the temp folder under fixed names and removes them after the
+  import. layout/lna_core.py now imports the library with a temp folder of
+  its own, and four builds at once then ran clean.
+
 Model of the core
 -----------------
 

@@ -1,10 +1,19 @@
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+
+# the kit's pcell library writes and removes its preprocessed modules under
+# fixed names in the temp folder, so two builds at once collide; each build
+# takes a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_pcells_")
 import pya
 import sg13g2_pycell_lib
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 # device sizes in um
 MN = dict(w=65.8, l=0.13, ng=5)
