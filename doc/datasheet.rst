@@ -19,7 +19,7 @@ hold the shared drain at vdd/2. The drawn core (lna_core) holds the pair,
 the bias, the servo and the decoupling. The coils stay outside it.
 
 Every figure on this page comes from one ``make signoff`` run at commit
-ccdb104 on 2026-12-24 (``signoff run signoff/penrix.toml``, every spec item
+4861168 on 2026-12-24 (``signoff run signoff/penrix.toml``, every spec item
 passed), unless the row names another run. The amplifier's rows run on the project's
 extraction of the drawn lna_core inside penrix_lna, with the input and
 output networks and the coils as schematics. Rows marked model run on the
@@ -130,37 +130,40 @@ at 0.75, 82.8 and 68.1 fF at 1, and 90.4 and 74.1 fF at 1.25.
      - Greatest
      - Bound
    * - K, 0.1 to 20 GHz, pre_layout 0.75
-     - 1.011 (ss)
-     - 1.015
-     - 1.039 (fs)
+     - 1.013 (ss)
+     - 1.017
+     - 1.041 (fs)
      - at least 1.0
    * - S11, 3.1 to 4.85 GHz, pre_layout 0.75
-     - -9.11 dB (fs)
-     - -8.70 dB
-     - -7.29 dB (ss)
+     - -9.88 dB (fs)
+     - -9.20 dB
+     - -7.23 dB (ss)
      - at most -7 dB
    * - S21, 3.1 to 4.85 GHz, pre_layout 1.25
-     - 8.31 dB (ss)
-     - 8.80 dB
-     - 9.08 dB (ff)
+     - 8.29 dB (ss)
+     - 8.77 dB
+     - 9.04 dB (ff)
      - at least 8.2 dB
    * - NF at 4 GHz, pre_layout 1.25
-     - 2.77 dB (ff)
-     - 3.39 dB
+     - 2.74 dB (ff)
+     - 3.37 dB
      - 4.00 dB (ss)
      - at most 5 dB
    * - S21 ripple, pre_layout 1 and 1.25
-     - 0.69 dB (ss, 1.25)
-     - 0.92 and 0.95 dB
-     - 1.11 dB (ff, 1.25)
+     - 0.64 dB (ss, 1.25)
+     - 0.71 and 0.92 dB
+     - 1.09 dB (ff, 1.25)
      - at most 1.2 dB
 
 Two further cases are records, not rows (``signoff sim`` of sparam and noise
 at the same commit). With pre_layout=0 on the merged pair, which is
-signoff's own convention for Magic's devices, K falls to 0.835 to 0.859 and
-S11 rises to -5.15 dB (ss). Magic's finger form, every finger its own
-device, gives 9.01 to 10.44 dB of S21, S11 up to -5.98 dB and K of 0.844 to
-0.870. doc/design_notes.rst has the whole sweep from 0 to 1.5.
+signoff's own convention for Magic's devices, K falls to 0.837 to 0.862 and
+S11 rises to -5.09 dB (ss). Magic's finger form, every finger its own
+device, gives 9.21 to 10.75 dB of S21, S11 up to -5.99 dB and K of 0.847 to
+0.872. doc/design_notes.rst has the whole sweep from 0 to 1.5. The bound
+rows are not held at two crossings of passives against transistors (K 0.989
+at 0.75 at ff with wcs passives, S21 7.94 dB at 1.25 at ss with bcs
+passives, doc/crossings.rst), which signoff/pending lists.
 
 Linearity and the model
 -----------------------
@@ -185,16 +188,16 @@ fits the model, and runs the two-tone of the amplifier on it.
      - Result
      - Bound
    * - IIP3, model against the transistor two-tone of the extracted amplifier
-     - +3.94 against +3.77 dBm, 0.17 dB apart
+     - +4.08 against +3.90 dBm, 0.18 dB apart
      - at most 2 dB
    * - S21 of the model amplifier against the extracted amplifier at 3.1, 4 and 4.85 GHz
      - 0.02 dB
      - at most 0.3 dB
    * - S11, same frequencies
-     - 0.10 dB
+     - 0.11 dB
      - at most 0.3 dB
    * - IM3 of the model with every second- and third-order term at zero
-     - -189.6 dBm, 100.5 dB under the real run at -30 dBm per tone
+     - -189.0 dBm, 99.5 dB under the real run at -30 dBm per tone
      - at least 30 dB under
    * - second-order products at 200 MHz and 8 GHz, model less transistors
      - -0.3 dB and -0.3 dB
@@ -226,33 +229,33 @@ Mismatch
      - Greatest
      - Bound
    * - IIP3 on the model
-     - +3.78 dBm
-     - +4.09 dBm
+     - +3.87 dBm
+     - +4.32 dBm
      - at least -6 dBm
    * - IIP3 of the transistor two-tone, -30 dBm per tone
-     - +3.65 dBm
-     - +3.89 dBm
+     - +3.70 dBm
+     - +4.09 dBm
      - at least -1 dBm (own row)
    * - settled drain against vdd/2
-     - +0.64 mV
-     - +6.56 mV
+     - -0.13 mV
+     - +6.13 mV
      - within 12 mV (own row)
    * - net difference-frequency g2 against Mn's alone
-     - -11.3 dB
-     - -9.5 dB
+     - -12.2 dB
+     - -9.6 dB
      - at most -6 dB (own row)
    * - core current
-     - 5.92 mA
-     - 6.64 mA
+     - 5.67 mA
+     - 6.87 mA
      - printed (6.26 mA nominal)
    * - supply power, iref included
-     - 7.27 mW
-     - 8.14 mW
+     - 6.97 mW
+     - 8.41 mW
      - at most 10 mW (own row)
 
 The core current's spread comes mostly from the replica Mrep, a single
-1.37/0.13 device. Three of the 20 samples run over the plan's 6.5 mA, and
-the sample with the highest current (sample 15, 6.64 mA) draws 8.14 mW.
+1.37/0.13 device. Five of the 20 samples run over the plan's 6.5 mA, and
+the sample with the highest current (sample 19, 6.87 mA) draws 8.41 mW.
 
 .. image:: plots/iip3_histogram.png
 
@@ -261,7 +264,8 @@ Error budget
 
 doc/error_budget.rst splits NF and IIP3 at 4 GHz among the input network,
 the core and the output network at tt and ss, from the model bench's records
-of the same run. Both close on the transistor benches within 0.05 dB.
+of the same run. NF closes on the noise bench within 0.05 dB and IIP3 on
+the transistor two-tone within 0.18 dB at tt and 0.09 dB at ss.
 
 .. list-table::
    :header-rows: 1
@@ -270,28 +274,28 @@ of the same run. Both close on the transistor benches within 0.05 dB.
      - NF
      - IIP3
    * - input network
-     - 0.98 dB, 26% of the excess noise
-     - +2.54 dB (the gate sees 0.75 of the source emf)
+     - 1.29 dB, 31% of the excess noise
+     - +1.81 dB (the gate sees 0.81 of the source emf)
    * - core, cubic of the pair
-     - 72% of the excess noise
-     - +9.54 dBm at the gate
+     - 67% of the excess noise
+     - +8.14 dBm at the gate
    * - core, second-order products of the pair
      -
-     - -2.24 dB
+     - -1.46 dB
    * - output match, through the drain swing
      - 2% of the excess noise
-     - -5.46 dB
+     - -4.41 dB
    * - sum against the bench
-     - 2.99 against 3.03 dB
-     - +4.38 against +4.34 dBm
+     - 3.28 against 3.33 dB
+     - +4.08 against +3.90 dBm
 
 Start-up and the servo
 ----------------------
 
 The servo holds the shared drain at vdd/2 with a crossover of 0.54 to
-1.51 MHz. Its phase margin is at least 58.1 deg and its gain margin at least
-24.7 dB (ff). From the end of a supply ramp the drain settles within 2% of
-vdd around vdd/2 in at most 4.62 us (ss), and in at most 9.24 us (ss) when
+1.51 MHz. Its phase margin is at least 58.0 deg and its gain margin at least
+24.6 dB (ff). From the end of a supply ramp the drain settles within 2% of
+vdd around vdd/2 in at most 4.74 us (ss), and in at most 9.34 us (ss) when
 the reference current arrives 5 us after the ramp.
 
 .. image:: plots/startup.png
@@ -313,13 +317,13 @@ Application notes
 
 - The coils are lumped models with a Q of 10 at 4 GHz and stay outside the
   drawn core. Coils of lower Q lower S21 and raise NF, mostly through L1 and
-  Lin, which carry 26% of the excess noise at tt.
+  Lin, which carry 31% of the excess noise at tt.
 - The benches feed vdd through 0.5 ohm and 1 nH. The core's damped
-  decoupling keeps the supply impedance at most 1.24 ohm in band and 5.02
+  decoupling keeps the supply impedance at most 1.24 ohm in band and 5.01
   ohm up to 20 GHz with that feed. A supply with more inductance needs its
   own decoupling at the IP.
 - The reference current sets the core current at 62 times iref (6.26 mA at
-  tt, from -3.4% to +4.1% of that ratio over the corners). The servo starts
+  tt, from -3.3% to +4.2% of that ratio over the corners). The servo starts
   only once iref is present.
 - IIP3 figures are referred to the available source power per tone of a
   50 ohm source, not to the power delivered into the amplifier's input.

@@ -308,21 +308,35 @@ Attempt 2, fewer and wider fingers
 
 Attempt 3, networks retuned on the drawn core
   With the core current back at 6.26 mA at tt, the networks were searched
-  again on the drawn and extracted core. The result is the design: Lin
-  1.5 nH, Cin 26.3 um, Cdc 40.8 um, L1 3.14 nH, Ls 0.516 nH, Ld 4.81 nH,
-  Cbyp 28.1 um, Rd 37.7 um long (4.9 kohm), Cout 30.9 um, L2 2.24 nH, Cc
-  26.2 um and Cp 5.9 um square. Every bound row holds at every corner. Of
-  the design targets, K at 0.75 reaches 1.011 at ss, 1.015 at tt and
-  1.018 at sf (target 1.02), and S21 at 1.25 reaches 8.31 dB at ss and
-  8.36 dB at sf (target 8.4). K at 0.5 is 0.95 to 0.98 and S21 at 1.5 is
-  7.79 dB at ss and 7.81 dB at sf, so those two targets are missed. The
-  limit is still the pair's own capacitance, and x (0.875 at ss) is held
-  under 0.9 for the IIP3 budget.
+  again on the drawn and extracted core (Lin 1.5 nH, L1 3.14 nH, Ls
+  0.516 nH, Ld 4.81 nH, L2 2.24 nH, Cc 26.2 um). Every bound row held at
+  every corner, with K 1.011 at 0.75 and S21 8.31 dB at 1.25 at ss. The
+  crossings then showed S21 of 7.82 dB at 3.1 GHz at ss with bcs passives,
+  against 8.02 dB on the release: the low band edge is a high-pass corner
+  of the series capacitors and the shunt coils, which moves up with 10%
+  less capacitance, and the flatter band had used up the room there.
 
-The figures below come from ``signoff sim`` of sparam and noise at every
-corner, at commit 77af791, on the project's extraction. Cgg and Cgd are the
-pair's at its operating point at 1 GHz, from copies of Mn and Mp in the
-sparam deck.
+Attempt 4, the passive crossings in the search
+  The search was run again with the binding rows (S21, S11 and K at
+  pre_layout 1) at ss with bcs passives and at ff with wcs passives added
+  to the five corners. The result is the design: Lin 1.57 nH, Cin 26.4 um,
+  Cdc 41.6 um, L1 3.21 nH, Ls 0.508 nH, Ld 4.9 nH, Cbyp 28.9 um, Rd 37.7 um
+  long (4.9 kohm), Cout 30.5 um, L2 2.18 nH, Cc 26.7 um and Cp 6.0 um
+  square. Every bound row holds at every corner, and S21 at ss with bcs
+  passives is 8.10 dB. Of the design targets, K at 0.75 reaches 1.013 at
+  ss and 1.017 at tt (target 1.02), and S21 at 1.25 reaches 8.29 dB at ss
+  and 8.33 dB at sf (target 8.4). K at 0.5 is 0.955 to 0.980 and S21 at 1.5
+  is 7.75 dB at ss, so those two targets are missed. The bound rows are not
+  held at the crossings: K at 0.75 is 0.989 at ff with wcs passives and S21
+  at 1.25 is 7.94 dB at ss with bcs passives (doc/crossings.rst). The limit
+  is still the pair's own capacitance, now stacked on the passives' spread,
+  and x (0.872 at ss) is held under 0.9 for the IIP3 budget.
+
+The figures below come from the ``make signoff`` run at commit 4861168
+(0.75, 1 and 1.25) and from ``signoff sim`` of sparam and noise at the same
+commit (0, 0.5, 1.5 and Magic's finger form), on the project's extraction.
+Cgg and Cgd are the pair's at its operating point at 1 GHz, from copies of
+Mn and Mp in the sparam deck.
 
 .. list-table::
    :header-rows: 1
@@ -335,62 +349,63 @@ sparam deck.
      - NF (dB), ss
      - Mn Cgg / Mp Cgd (fF), tt
    * - 0
-     - 8.66 (ss)
-     - -5.15 (ss)
-     - 0.835 (sf)
-     - 2.15 (sf)
-     - 3.93
+     - 8.91 (ss)
+     - -5.09 (ss)
+     - 0.837 (sf)
+     - 1.84 (sf)
+     - 3.92
      - 52.7 / 44.2
    * - 0.5
-     - 8.62 (ss)
-     - -6.59 (ss)
-     - 0.953 (ss)
-     - 1.53 (sf)
+     - 8.82 (ss)
+     - -6.53 (ss)
+     - 0.955 (ss)
+     - 1.22 (sf)
      - 3.92
      - 67.8 / 56.2
    * - 0.75
-     - 8.55 (ss)
-     - -7.29 (ss)
-     - 1.011 (ss)
-     - 1.26 (sf)
-     - 3.93
+     - 8.72 (ss)
+     - -7.23 (ss)
+     - 1.013 (ss)
+     - 0.98 (sf)
+     - not run
      - 75.3 / 62.2
    * - 1
-     - 8.45 (ss)
-     - -7.96 (ss)
-     - 1.070 (ss)
-     - 1.03 (sf)
+     - 8.59 (ss)
+     - -7.91 (ss)
+     - 1.072 (ss)
+     - 0.90 (ff)
      - 3.96
      - 82.8 / 68.1
    * - 1.25
-     - 8.31 (ss)
-     - -8.57 (ss)
-     - 1.129 (ss)
-     - 1.11 (ff)
+     - 8.29 (ss)
+     - -8.53 (ss)
+     - 1.131 (ss)
+     - 1.09 (ff)
      - 4.00
      - 90.4 / 74.1
    * - 1.5
-     - 7.79 (ss)
-     - -9.11 (ss)
-     - 1.188 (ss)
-     - 1.29 (ff)
+     - 7.75 (ss)
+     - -9.10 (ss)
+     - 1.189 (ss)
+     - 1.28 (ff)
      - 4.05
      - 97.9 / 80.1
 
 K times abs(S21), both at K's own frequency, runs from 3.05 (ss) to 3.59
-(ff) at 0.75 and from 3.11 (ss) to 3.63 (ff) at 1. Magic's finger form
+(ff) at 0.75 and from 3.09 (ss) to 3.64 (ff) at 1. Magic's finger form
 (``-D merged=""``, every finger its own device with pre_layout=0) gives
-9.01 to 10.44 dB of S21, S11 up to -5.98 dB and K of 0.844 to 0.870, and
-NF of 2.12 to 3.22 dB. These two extremes are records, not rows.
+9.21 to 10.75 dB of S21, S11 up to -5.99 dB, K of 0.847 to 0.872 and NF of
+2.09 to 3.22 dB. These two extremes are records, not rows.
 
 Circuit fault that moves the model
   mrep_width_slip enters the replica 1.27 um wide instead of 1.37 um, in
   the schematic and the layout alike. ``signoff sim`` of core_dc on a
-  patched copy gave core_ratio_error_pct of +8.5% at tt, +11.8% at ff and
-  +7.9% at fs, so core_ratio fails on its figure with the operating point
-  valid. ``signoff sim`` of the model bench at tt gave model.iip3_dbm of
-  +3.75 dBm on the patched copy against +3.94 dBm on the clean design,
-  with x at 0.803 against 0.815.
+  patched copy at commit 4861168 gave core_ratio_error_pct of +8.6% at tt,
+  +11.9% at ff and +8.0% at fs, so core_ratio fails on its figure with the
+  operating point valid. ``signoff sim`` of the model bench at tt on the
+  same copy gave model.iip3_dbm of +3.91 dBm, against +4.08 dBm on the
+  clean design in the ``make signoff`` run above, with x at 0.800 against
+  0.812.
 
 Two layout builds at once
   With mrep_width_slip beside servo_inputs_swapped, two fault copies drew
