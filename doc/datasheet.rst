@@ -207,57 +207,16 @@ fits the model, and runs the two-tone of the amplifier on it.
      - printed
 
 The same comparison at ss and sf, run by ``make sweeps`` (doc/sweeps.rst),
-puts the model 0.01 dB and 0.03 dB from the transistors.
+puts the model 0.09 dB and 0.12 dB from the transistors.
 
 .. image:: plots/twotone.png
 
 The long sweeps on the model are in doc/sweeps.rst. At tt the IIP3 stays
-within 0.1 dB from -45 to -20 dBm per tone with an IM3 slope of 3.00, and
-falls from +4.8 to +3.9 dBm as the tone spacing grows from 20 to 400 MHz.
-The model's input P1dB at 4 GHz is -4.9 dBm against -6.6 dBm on the
-transistors, so the model's compression and blocker figures, which sit at
-gate swings the transistors were not compared at, are not claimed here.
-
-Mismatch
---------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity, 20 samples at tt
-     - Least
-     - Greatest
-     - Bound
-   * - IIP3 on the model
-     - +3.87 dBm
-     - +4.32 dBm
-     - at least -6 dBm
-   * - IIP3 of the transistor two-tone, -30 dBm per tone
-     - +3.70 dBm
-     - +4.09 dBm
-     - at least -1 dBm (own row)
-   * - settled drain against vdd/2
-     - -0.13 mV
-     - +6.13 mV
-     - within 12 mV (own row)
-   * - net difference-frequency g2 against Mn's alone
-     - -12.2 dB
-     - -9.6 dB
-     - at most -6 dB (own row)
-   * - core current
-     - 5.67 mA
-     - 6.87 mA
-     - printed (6.26 mA nominal)
-   * - supply power, iref included
-     - 6.97 mW
-     - 8.41 mW
-     - at most 10 mW (own row)
-
-The core current's spread comes mostly from the replica Mrep, a single
-1.37/0.13 device. Five of the 20 samples run over the plan's 6.5 mA, and
-the sample with the highest current (sample 19, 6.87 mA) draws 8.41 mW.
-
-.. image:: plots/iip3_histogram.png
+within 0.1 dB from -45 to -20 dBm per tone with an IM3 slope of 3.00 to
+3.04, and falls from +4.45 to +3.69 dBm as the tone spacing grows from 20 to
+400 MHz. The model's input P1dB at 4 GHz is -5.39 dBm against -6.49 dBm on
+the transistors, so the model's compression and blocker figures, which sit
+at gate swings the transistors were not compared at, are not claimed here.
 
 Error budget
 ------------

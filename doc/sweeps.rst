@@ -39,155 +39,155 @@ columns are also written to build/sweeps/twotone_power.csv.
      - IIP3, sf (dBm)
      - note
    * - -45
-     - -35.27
-     - -133.78
+     - -35.12
+     - -133.21
      - 
-     - +4.39
+     - +4.09
      - 
-     - +2.46
+     - +2.56
      - 
-     - +2.74
+     - +2.75
      - 
    * - -42.5
-     - -32.77
-     - -126.28
-     - 3.001
-     - +4.39
+     - -32.62
+     - -125.71
      - 3.000
-     - +2.46
+     - +4.09
      - 3.000
-     - +2.74
+     - +2.55
+     - 3.000
+     - +2.75
      - 
    * - -40
-     - -30.27
-     - -118.78
+     - -30.12
+     - -118.21
+     - 3.001
+     - +4.09
      - 3.000
-     - +4.39
-     - 3.000
-     - +2.45
+     - +2.55
      - 3.000
      - +2.74
      - 
    * - -37.5
-     - -27.77
-     - -111.28
-     - 3.000
-     - +4.38
+     - -27.62
+     - -110.70
+     - 3.004
+     - +4.09
+     - 3.003
+     - +2.55
      - 3.001
-     - +2.45
-     - 3.000
      - +2.74
      - 
    * - -35
-     - -25.28
-     - -103.77
-     - 3.006
-     - +4.38
-     - 3.002
-     - +2.45
-     - 3.003
-     - +2.73
+     - -25.12
+     - -103.19
+     - 3.004
+     - +4.09
+     - 3.001
+     - +2.55
+     - 3.004
+     - +2.74
      - 
    * - -32.5
-     - -22.78
-     - -96.27
-     - 2.996
-     - +4.38
-     - 2.998
-     - +2.45
-     - 2.999
-     - +2.73
+     - -22.63
+     - -95.69
+     - 3.002
+     - +4.08
+     - 3.001
+     - +2.55
+     - 3.001
+     - +2.74
      - 
    * - -30
-     - -20.28
-     - -88.77
-     - 3.001
-     - +4.38
-     - 2.998
-     - +2.45
-     - 2.998
-     - +2.73
+     - -20.13
+     - -88.19
+     - 3.003
+     - +4.08
+     - 3.002
+     - +2.55
+     - 2.999
+     - +2.74
      - 
    * - -27.5
-     - -17.79
-     - -81.27
+     - -17.64
+     - -80.68
+     - 3.007
+     - +4.07
      - 3.003
-     - +4.37
-     - 2.997
-     - +2.45
+     - +2.54
      - 2.998
      - +2.73
      - 
    * - -25
-     - -15.30
-     - -73.76
-     - 3.006
-     - +4.36
-     - 2.995
-     - +2.45
-     - 2.996
+     - -15.15
+     - -73.17
+     - 3.013
+     - +4.06
+     - 3.005
+     - +2.53
+     - 3.002
      - +2.73
      - 
    * - -22.5
-     - -12.82
-     - -66.24
-     - 3.011
-     - +4.35
-     - 2.992
-     - +2.44
-     - 2.994
+     - -12.67
+     - -65.65
+     - 3.022
+     - +4.04
+     - 3.009
+     - +2.52
+     - 3.004
      - +2.72
      - 
    * - -20
-     - -10.35
-     - -58.72
-     - 3.019
-     - +4.32
-     - 2.986
-     - +2.43
-     - 2.990
+     - -10.21
+     - -58.11
+     - 3.036
+     - +4.00
+     - 3.013
+     - +2.50
+     - 2.993
      - +2.70
      - 
    * - -17.5
-     - -7.91
-     - -51.17
-     - 3.034
-     - +4.26
-     - 2.977
-     - +2.41
-     - 2.984
-     - +2.68
+     - -7.78
+     - -50.55
+     - 3.058
+     - +3.94
+     - 3.014
+     - +2.46
+     - 2.987
+     - +2.66
      - 
    * - -15
-     - -5.53
-     - -43.56
-     - 3.063
-     - +4.15
-     - 2.963
-     - +2.36
-     - 2.978
-     - +2.62
+     - -5.41
+     - -42.95
+     - 3.090
+     - +3.82
+     - 2.972
+     - +2.40
+     - 2.976
+     - +2.60
      - 
    * - -12.5
-     - -3.24
-     - -35.85
-     - 3.108
-     - +3.93
-     - 2.956
-     - +2.24
-     - 2.984
+     - -3.16
+     - -35.25
+     - 3.135
+     - +3.60
+     - 2.949
+     - +2.29
+     - 2.963
      - +2.48
      - 
    * - -10
-     - -1.19
-     - -27.52
-     - 3.329
-     - +3.29
-     - 3.014
-     - +1.93
-     - 3.054
-     - +2.12
-     - tt: gate swing 552 mV, past vknee; ss: gate swing 506 mV, past vknee; sf: gate swing 524 mV, past vknee
+     - -1.16
+     - -27.35
+     - 3.211
+     - +3.14
+     - 2.932
+     - +2.05
+     - 2.963
+     - +2.21
+     - tt: gate swing 506 mV, past vknee; ss: gate swing 469 mV, past vknee; sf: gate swing 483 mV, past vknee
 
 .. image:: plots/sweep_power.png
 
@@ -212,65 +212,65 @@ whole periods of the tones' common frequency and at least 40 ns.
      - 3.99 and 4.01
      - 100
      - 2
-     - +4.84
-     - +2.79
-     - +3.04
+     - +4.45
+     - +2.82
+     - +2.96
    * - 40
      - 3.98 and 4.02
      - 50
      - 2
-     - +4.78
-     - +2.74
-     - +3.00
+     - +4.38
+     - +2.76
+     - +2.92
    * - 60
      - 3.97 and 4.03
      - 100
      - 2
-     - +4.73
-     - +2.71
-     - +2.97
+     - +4.35
+     - +2.74
+     - +2.90
    * - 100
      - 3.95 and 4.05
      - 20
      - 2
-     - +4.63
-     - +2.63
-     - +2.90
+     - +4.28
+     - +2.68
+     - +2.85
    * - 150
      - 3.925 and 4.075
      - 40
      - 2
-     - +4.51
-     - +2.54
-     - +2.82
+     - +4.18
+     - +2.61
+     - +2.80
    * - 200
      - 3.9 and 4.1
      - 10
      - 4
-     - +4.38
-     - +2.45
-     - +2.73
+     - +4.08
+     - +2.55
+     - +2.74
    * - 250
      - 3.875 and 4.125
      - 8
      - 5
-     - +4.25
-     - +2.36
-     - +2.64
+     - +3.98
+     - +2.48
+     - +2.67
    * - 300
      - 3.85 and 4.15
      - 20
      - 2
-     - +4.13
-     - +2.28
-     - +2.55
+     - +3.88
+     - +2.42
+     - +2.61
    * - 400
      - 3.8 and 4.2
      - 5
      - 8
-     - +3.89
-     - +2.13
-     - +2.37
+     - +3.69
+     - +2.32
+     - +2.47
 
 .. image:: plots/sweep_spacing.png
 
@@ -296,79 +296,79 @@ tt, with a record of 2 ns after the settling.
    * - 3.1
      - tt
      - model
-     - 10.47
-     - -6.82
-     - 336
+     - 9.34
+     - -5.74
+     - 343
      - 
    * - 3.1
      - ss
      - model
-     - 9.84
-     - -8.20
-     - 267
+     - 8.58
+     - -6.86
+     - 295
      - 
    * - 3.1
      - sf
      - model
-     - 9.98
-     - -8.36
-     - 263
+     - 8.71
+     - -6.75
+     - 292
      - 
    * - 4
      - tt
      - model
-     - 9.86
-     - -4.90
-     - 417
+     - 9.93
+     - -5.39
+     - 363
      - 
    * - 4
      - ss
      - model
-     - 9.42
-     - -6.61
-     - 298
+     - 9.18
+     - -6.72
+     - 294
      - 
    * - 4
      - sf
      - model
-     - 9.48
-     - -6.30
-     - 315
+     - 9.41
+     - -6.51
+     - 305
      - 
    * - 4.85
      - tt
      - model
-     - 8.55
-     - -3.38
-     - 417
+     - 9.30
+     - -4.31
+     - 370
      - 
    * - 4.85
      - ss
      - model
-     - 8.23
-     - -5.02
-     - 302
+     - 8.80
+     - -5.85
+     - 296
      - 
    * - 4.85
      - sf
      - model
-     - 8.20
-     - -4.66
-     - 323
+     - 8.86
+     - -5.55
+     - 306
      - 
    * - 4
      - tt
      - transistors
-     - 9.89
-     - -6.59
+     - 9.95
+     - -6.49
      - 
      - 
 
-At 4 GHz and tt the model compresses at -4.90 dBm and the transistors at
--6.59 dBm, so the model's P1dB lies 1.69 dB above the transistors'. The small-signal gains
-differ by -0.03 dB (model less transistors).
+At 4 GHz and tt the model compresses at -5.39 dBm and the transistors at
+-6.49 dBm, so the model's P1dB lies 1.10 dB above the transistors'. The small-signal gains
+differ by -0.01 dB (model less transistors).
 Beyond that offset the model's gain stays within 0.2 dB of the transistors' up to
--10 dBm, where the model's gate swing is 165 mV. A compression or desense
+-8 dBm, where the model's gate swing is 233 mV. A compression or desense
 figure of the model at a larger gate swing is not borne out by the transistors.
 
 .. list-table::
@@ -379,49 +379,49 @@ figure of the model at a larger gate swing is not borne out by the transistors.
      - transistor gain (dB)
      - model less transistors (dB)
    * - -40
-     - 9.86
-     - 9.89
-     - -0.03
+     - 9.93
+     - 9.95
+     - -0.01
    * - -20
-     - 9.84
-     - 9.86
-     - -0.03
+     - 9.91
+     - 9.92
+     - -0.01
    * - -15
-     - 9.78
-     - 9.80
-     - -0.02
+     - 9.84
+     - 9.85
+     - -0.01
    * - -12
-     - 9.70
-     - 9.69
+     - 9.75
+     - 9.74
      - +0.01
    * - -10
-     - 9.60
-     - 9.54
-     - +0.06
+     - 9.63
+     - 9.59
+     - +0.05
    * - -8
-     - 9.42
-     - 9.25
-     - +0.17
+     - 9.43
+     - 9.31
+     - +0.13
    * - -6
-     - 9.13
-     - 8.74
-     - +0.39
+     - 9.09
+     - 8.83
+     - +0.26
    * - -4
-     - 8.57
-     - 7.93
-     - +0.64
+     - 8.48
+     - 8.09
+     - +0.39
    * - -2
-     - 7.97
-     - 6.82
-     - +1.15
+     - 7.78
+     - 7.07
+     - +0.71
    * - 0
-     - 7.25
-     - 5.49
-     - +1.77
+     - 7.03
+     - 5.82
+     - +1.21
    * - 2
-     - 6.82
-     - 4.01
-     - +2.81
+     - 6.59
+     - 4.42
+     - +2.17
 
 The servo, whose crossover lies near 1 MHz, does not move within a transient, so the
 compression holds for a signal that is short against the servo's time constant.
@@ -448,39 +448,39 @@ and 200 MHz.
      - note
    * - 2.4
      - tt
-     - 9.86
-     - -7.57
-     - 260
+     - 9.93
+     - -5.61
+     - 236
      - 
    * - 2.4
      - ss
-     - 9.42
-     - -9.33
-     - 208
+     - 9.18
+     - -7.19
+     - 201
      - 
    * - 2.4
      - sf
-     - 9.48
-     - -8.63
-     - 223
+     - 9.41
+     - -6.56
+     - 208
      - 
    * - 5.8
      - tt
-     - 9.86
-     - -4.86
-     - 208
+     - 9.93
+     - -5.59
+     - 202
      - 
    * - 5.8
      - ss
-     - 9.42
-     - -6.78
-     - 175
+     - 9.18
+     - -7.04
+     - 176
      - 
    * - 5.8
      - sf
-     - 9.48
-     - -6.24
-     - 184
+     - 9.41
+     - -7.00
+     - 181
      - 
 
 .. image:: plots/sweep_blocker.png
@@ -503,16 +503,16 @@ These figures are recorded here and are not held to a limit.
      - transistor_iip3_dbm
      - run folder
    * - ss
-     - 0.007
-     - 0.007
-     - 2.450
-     - 2.443
+     - 0.092
+     - 0.092
+     - 2.546
+     - 2.454
      - build/sweeps/signoff/agreement/spec/agreement/ss
    * - sf
-     - 0.026
-     - 0.026
-     - 2.731
-     - 2.705
+     - 0.115
+     - 0.115
+     - 2.736
+     - 2.622
      - build/sweeps/signoff/agreement/spec/agreement/sf
 
 Failures
@@ -520,6 +520,6 @@ Failures
 
 No point failed.
 
-Every figure on this page comes from one run of ``make sweeps`` on 2026-12-23 at commit 5333633 with uncommitted changes. It made
+Every figure on this page comes from one run of ``make sweeps`` on 2026-12-24 at commit 3abe5c7. It made
 458 ngspice runs under build/sweeps, 0 of which failed, and ran the
 agreement bench at ss and sf.
