@@ -88,7 +88,7 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
     alter @vtone_high[sin] = [ 0 $&emf $f_high ]
 
     * linearize interpolates linearly, so the step stays short. At 2 ps the
-    * -36 dBm IIP3 read 0.65 dB off, and 1.25 ps agrees with 1 ps within 0.01 dB
+    * -36 dBm IIP3 read 0.65 dB off, and 1.25 ps agrees with 1 ps within 0.02 dB
     tran 1.25p $stop $settle 1.25p
     let drain_peak = vecmax(abs(v(xdut.out) - $drain_dc))
     let drain_peak_mv = 1000*drain_peak
