@@ -184,8 +184,8 @@ run still to come is also listed in signoff/pending.
        at 1.25, K times abs(S21) taken at K's own frequency, and the bound
        recorded as the pair's Cgg and Cgd in fF.
      - sparam and noise at pre_layout 0.75 and 1.25 at every corner in CI
-       (own rows bound_k_low, bound_s11_low, bound_s21_high, bound_nf_high
-       and s21_ripple), and sparam prints k_s21_product and the pair's
+       (own rows bound_k_low, bound_s11_low, bound_s21_high, bound_nf_high,
+       s21_ripple and s21_ripple_high), and sparam prints k_s21_product and the pair's
        capacitance at each value (doc/design_notes.rst).
 
 DR18, DR19, DR20 and DR22 cover the gain-step bypass and its sequencer,
@@ -416,7 +416,8 @@ truth, with the cases below.
      - S21 fell by 1.7 dB (ss) to 2.0 dB (tt) from its peak to 4.85 GHz.
      - minor
      - The input and output resonances placed apart.
-     - Own row s21_ripple at pre_layout 1 and 1.25, at every corner in CI.
+     - Own rows s21_ripple (pre_layout 1) and s21_ripple_high (1.25), at
+       every corner in CI.
    * - R4.5
      - The drawn core had no LEF abstract.
      - minor
