@@ -117,11 +117,11 @@ fixed-seed samples at tt).
 | model S11 against the extracted amplifier, same frequencies | within 0.3 dB at tt | 0.11 dB | | agreement |
 | model IM3 floor under the real IM3 at -30 dBm | at least 30 dB at tt | 99.5 dB | | agreement |
 
-A whole `.ci/run` on a clean clone with an empty HOME, at commit 95f441d,
-exited 0 in 12 min 13 s on 8 cores (716 s of it sign-off, 79 CPU minutes
+A whole `.ci/run` on a clean clone with an empty HOME, at commit 53a0de2,
+exited 0 in 12 min 21 s on 8 cores (724 s of it sign-off, 80 CPU minutes
 in all). It passed 185 tests and ended with SIGNOFF PASS for penrix_core
-(lock, lef, pex, lvs, drc, spec and faults) and SIGNOFF PASS for penrix (49
-of 49 spec items, 5 of 5 faults). signoff/pending holds no item of either
+(lock, lef, pex, lvs, drc, spec and faults) and SIGNOFF PASS for penrix (50
+of 50 spec items, 5 of 5 faults). signoff/pending holds no item of either
 configuration; it lists the parts of the next release and the cases missed
 at the crossings, which CI prints.
 
