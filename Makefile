@@ -1,4 +1,4 @@
-LEAVES := input_match rf_pair bias_mirror servo decap output_match
+LEAVES := input_match rf_pair bias_mirror servo decap power_down output_match bypass_switch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
@@ -65,7 +65,7 @@ clean:
 
 # drawn core and the netlist that lvs compares it with
 PYTHON_EXE ?= python3
-CORE_PARTS := rf_pair bias_mirror servo decap
+CORE_PARTS := rf_pair bias_mirror servo decap power_down
 
 .PHONY: gds lef
 

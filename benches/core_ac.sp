@@ -5,13 +5,17 @@ vsupply vdd 0 dc {vdd} ac 0
 iref vdd iref dc 100u
 rref vdd iref 1meg
 
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+
 * whole amplifier for the closed loop; the links open once the core is held
 vsource emf 0 dc 0
 rsource emf rfin 50
 xin rfin gn_ext sn_ext 0 input_match
 rgn_link gn_ext gn 1e-3
 rsn_link sn_ext sn 1e-3
-xcore gn sn gp out iref vdd 0 lna_core
+xcore gn sn gp out iref vdd 0 core_en lna_core
 rout_link out out_ext 1e-3
 xout out_ext rfout 0 output_match
 rload rfout 0 50
@@ -37,9 +41,9 @@ rout_dc out_choke out 1e12
 
 * cp and cc alone, as drawn in rf_pair, so that their admittance can be taken out
 vcc_probe cc_top 0 dc 0 ac 1
-xcc_probe cc_top 0 cap_cmim w=26.7e-6 l=26.7e-6 m=1
+xcc_probe cc_top 0 cap_cmim w=26.6e-6 l=26.6e-6 m=1
 vcp_probe cp_top 0 dc 0 ac 1
-xcp_probe cp_top 0 cap_cmim w=6e-6 l=6e-6 m=1
+xcp_probe cp_top 0 cap_cmim w=4.7e-6 l=4.7e-6 m=1
 
 .control
 set num_threads=1

@@ -5,12 +5,16 @@ vsupply vdd 0 dc {vdd}
 iref vdd iref dc 100u
 rref vdd iref 1meg
 
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+
 * whole amplifier, flattened one level so that gp and sn are reachable
 vsource emf 0 dc 0 ac 1
 rsource emf rfin 50
 xin rfin gn coil_sn 0 input_match
 vmeter sn coil_sn dc 0
-xcore gn sn gp out iref vdd 0 lna_core
+xcore gn sn gp out iref vdd 0 core_en lna_core
 xout out rfout 0 output_match
 rload rfout 0 50
 

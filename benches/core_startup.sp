@@ -8,7 +8,11 @@ iref vdd iref dc 100u pwl(0 0 1n 0 1u 100u)
 rref vdd iref 1meg
 
 xls sn 0 coil l=0.58n
-xdut gn sn gp out iref vdd 0 lna_core
+* core_en rises with the supply
+vcore_en core_en_drive 0 dc {vdd} pwl(0 0 1u {vdd})
+rcore_en core_en_drive core_en 1k
+
+xdut gn sn gp out iref vdd 0 core_en lna_core
 
 .control
 set num_threads=1

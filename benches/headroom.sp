@@ -13,10 +13,17 @@ vsource source 0 0
 rsource source rfin 50
 rload rfout 0 50
 
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
 * the amplifier flattened one level, so that nets inside the core can be reached
 xin rfin gn sn 0 input_match
-xcore gn sn gp out iref vdd 0 lna_core
+xcore gn sn gp out iref vdd 0 core_en lna_core
 xout out rfout 0 output_match
+xbyp rfin rfout byp_on vdd 0 bypass_switch
 
 * a copy of each device, source at ground and biased from the amplifier's node
 * voltages in the control block, reads vdsat where the extracted core's own
@@ -61,7 +68,7 @@ set num_threads=1
 * operating point guard
 op
 let supply_pin = v(vdd)
-let ota = v(xcore.xservo.ota)
+let ota = v(xcore.ota)
 let drain_offset_mv = 1000*(v(out) - supply_pin/2)
 let ota_headroom_mv = 1000*min(ota, supply_pin - ota)
 echo "drain_offset_mv = $&drain_offset_mv"
@@ -74,7 +81,7 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   let pbias = v(xcore.pbias)
   let tail = v(xcore.xservo.tail)
   let sense = v(xcore.xservo.sense)
-  let ref = v(xcore.xservo.ref)
+  let ref = v(xcore.ref)
   let mir = v(xcore.xservo.mir)
 
   alter vd_mtap dc = $&pbias

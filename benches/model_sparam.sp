@@ -19,7 +19,13 @@ vport2 rfout_1 0 dc 0 portnum 2 z0=50
 vport3 rfin_2 0 dc 0 portnum 3 z0=50
 vport4 rfout_2 0 dc 0 portnum 4 z0=50
 
-xamp rfin_1 rfout_1 iref vdd_1 0 penrix_lna
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xamp rfin_1 rfout_1 iref vdd_1 0 byp_on core_en penrix_lna
 xmodel rfin_2 rfout_2 vdd_2 0 penrix_model
 
 .control

@@ -15,7 +15,13 @@ vsource emf 0 dc 0 ac 1
 rsource emf rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 * the pair's in-cell capacitance share, moved by the bound rows
 .param pair_pre_layout=1
@@ -36,6 +42,12 @@ echo "pair_pre_layout = $&pre_layout_used"
 if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   noise v(rfout) vsource lin 1 4e9 4e9 1
   setplot noise1
+
+  * each source's contribution at 4 GHz, read by penrix/noise_shares.py. the sweep
+  * below is not written this way, since every source at 101 points is about 45 MB
+  set filetype=ascii
+  write noise_4ghz.raw all
+
   let gain_squared = (onoise_spectrum/inoise_spectrum)^2
   let source_noise = 4*1.380649e-23*290*50*gain_squared
   let nf_db = 10*log10(1 + onoise_spectrum^2/source_noise)

@@ -12,17 +12,24 @@ vsource source 0 0
 rsource source rfin 50
 rload rfout 0 50
 
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
 * the amplifier flattened one level, so that nets inside the core can be reached
 xin rfin gn sn 0 input_match
-xcore gn sn gp out iref vdd 0 lna_core
+xcore gn sn gp out iref vdd 0 core_en lna_core
 xout out rfout 0 output_match
+xbyp rfin rfout byp_on vdd 0 bypass_switch
 
 * ac current probes on the ota output and the pmos gate carry no dc current, so the
 * operating point stays closed-loop. the servo has no series element to cut, so the loop
 * is opened in the algebra below. rfeed is the only branch between the two probed nodes,
 * and the two runs separate it from the ota's transadmittance yf, whose return ratio is
 * the loop gain.
-iota 0 xcore.xservo.ota dc 0 ac 0
+iota 0 xcore.ota dc 0 ac 0
 igate 0 gp dc 0 ac 0
 
 .control
@@ -32,7 +39,7 @@ set num_threads=1
 op
 let supply = v(sup)
 set vnom = "$&supply"
-let ota = v(xcore.xservo.ota)
+let ota = v(xcore.ota)
 let drain_offset = 1000*(v(out) - $vnom/2)
 let headroom = 1000*(ota*(ota lt $vnom - ota) + ($vnom - ota)*(ota ge $vnom - ota))
 echo "drain_offset_mv = $&drain_offset"
@@ -41,16 +48,16 @@ echo "ota_headroom_mv = $&headroom"
 if abs(drain_offset) le 30*$vnom & headroom ge 50
   alter iota ac = 1
   ac dec 50 1k 1g
-  let z11 = v(xcore.xservo.ota)
+  let z11 = v(xcore.ota)
   let z21 = v(gp)
-  let feed = v(gp)/v(xcore.xservo.ota)
+  let feed = v(gp)/v(xcore.ota)
   let sense = v(xcore.xservo.sense)/v(out)
   let lift = v(gn)/v(gp)
 
   alter iota ac = 0
   alter igate ac = 1
   ac dec 50 1k 1g
-  let z12 = v(xcore.xservo.ota)
+  let z12 = v(xcore.ota)
   let z22 = v(gp)
   let z11 = ac1.z11
   let z21 = ac1.z21

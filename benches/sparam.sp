@@ -13,7 +13,15 @@ rref vdd iref 1meg
 vport1 rfin 0 dc 0 portnum 1 z0=50
 vport2 rfout 0 dc 0 portnum 2 z0=50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* mode controls at the supply's logic levels; bypass=1 selects the gain-step bypass
+.param bypass=0
+.csparam bypass_mode={bypass}
+vcore_en core_en_drive 0 dc {vdd*(1 - bypass)}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc {vdd*bypass}
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 * the pair's in-cell capacitance share, moved by the bound rows
 .param pair_pre_layout=1
@@ -31,14 +39,28 @@ vcopy_mp_g copy_mp_g 0 dc 0 ac 0
 .control
 set num_threads=1
 
-* operating point guard; gp carries no dc current, so it reads the ota output
+* operating point guard; gp carries no dc current, so it reads the ota output.
+* in bypass the drain switch and the clamp hold out and gn at vss and the ota
+* output holds gp at vdd
 op
 let supply_pin = v(vdd)
 let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
 let ota_headroom_mv = 1000*min(v(xdut.gp), supply_pin - v(xdut.gp))
-echo "drain_offset_mv = $&drain_offset_mv"
-echo "ota_headroom_mv = $&ota_headroom_mv"
 echo "pair_pre_layout = $&pre_layout_used"
+echo "bypass = $&bypass_mode"
+if bypass_mode = 0
+  echo "drain_offset_mv = $&drain_offset_mv"
+  echo "ota_headroom_mv = $&ota_headroom_mv"
+  let mode_held = abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+else
+  let off_drain_mv = 1000*v(xdut.out)
+  let off_gate_n_mv = 1000*v(xdut.gn)
+  let off_gate_p_mv = 1000*(supply_pin - v(xdut.gp))
+  echo "off_drain_mv = $&off_drain_mv"
+  echo "off_gate_n_mv = $&off_gate_n_mv"
+  echo "off_gate_p_mv = $&off_gate_p_mv"
+  let mode_held = abs(off_drain_mv) lt 50 & abs(off_gate_n_mv) lt 50 & abs(off_gate_p_mv) lt 50
+end
 let mn_vds = v(xdut.out) - v(xdut.sn)
 let mn_vgs = v(xdut.gn) - v(xdut.sn)
 let mp_vds = v(xdut.out) - supply_pin
@@ -48,7 +70,7 @@ set mn_vgs = $&mn_vgs
 set mp_vds = $&mp_vds
 set mp_vgs = $&mp_vgs
 
-if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
+if mode_held
   * band, 25 MHz steps
   sp lin 71 3.1e9 4.85e9
   let s21_min_db = vecmin(db(s_2_1))
@@ -98,6 +120,7 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   echo "k_s21_product = $&k_s21_product"
 
   * pair's capacitance at 1 GHz: gates driven for cgg, drains driven for cgd
+  if bypass_mode = 0
   alter vcopy_mn_d dc = $mn_vds
   alter vcopy_mn_g dc = $mn_vgs
   alter vcopy_mp_d dc = $mp_vds
@@ -120,8 +143,9 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   echo "mn_cgd_ff = $&mn_cgd_ff"
   echo "mp_cgg_ff = $mp_cgg_ff"
   echo "mp_cgd_ff = $&mp_cgd_ff"
+  end
 else
-  echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail"
+  echo "operating point off: drain $&drain_offset_mv mV from vdd/2, ota $&ota_headroom_mv mV from a rail, bypass $&bypass_mode"
 end
 .endc
 

@@ -16,7 +16,13 @@ vsource source 0 0
 rsource source rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* core_en rises with the supply, byp_on stays low
+vcore_en core_en_drive 0 dc {vdd} pwl(0 0 1u {vdd})
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 * a second core for the ota output range, its drain held and swept across the
 * linear region; gp draws no dc current, so it reads the ota output. the range
@@ -24,13 +30,14 @@ xdut rfin rfout iref vdd 0 penrix_lna
 vreplica rvdd 0 {vdd}
 ireplica rvdd riref 100u
 vrout rout 0 {vdd/2}
-xreplica rgn 0 rgp rout riref rvdd 0 lna_core
+xreplica rgn 0 rgp rout riref rvdd 0 rvdd lna_core
 
 .control
 set num_threads=1
 
-* start-up, printed as the run's length when the drain never settles
-tran 10n 31u 0 10n
+* start-up, printed as the run's length less the 1 us ramp when the drain never
+* settles. The run must last more than 21 us to keep that above the 20 us rows
+tran 10n 24u 0 10n
 let supply = v(sup)
 let vnom = supply[length(supply) - 1]
 set vnom = "$&vnom"

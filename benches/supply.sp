@@ -13,7 +13,13 @@ vsource source 0 0
 rsource source rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 * 1 A ac into the vdd pin, so v(vdd) reads the impedance of pin and feed together
 iprobe 0 vdd dc 0 ac 0

@@ -18,7 +18,13 @@ vtone_b tone_b tone_a dc 0 sin(0 0 4.1g)
 rsource tone_b rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 .control
 set num_threads=1

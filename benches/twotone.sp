@@ -22,7 +22,13 @@ vtone_high tone_high tone_low dc 0 sin(0 0 4.1g)
 rsource tone_high rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 penrix_lna
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 * copies of mn and mp, biased from the amplifier's operating point in the control
 * block, give the saturation voltages that the extracted core cannot be probed for
@@ -65,12 +71,15 @@ if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   echo "drain_margin_mv = $margin_mv"
 
   * tones and record window
-  * one common period of 10 ns is dropped for the ringing of both matching
-  * networks, and the next two are recorded
+  * the first 5 ns are dropped for the ringing of both matching networks, and
+  * the next two common periods of 10 ns are recorded. Against a 10 ns drop,
+  * iip3_dbm moved by at most 0.008 dB, im3_slope by 0.001 and drain_room by
+  * under 0.01 mV at every corner. One recorded period agreed as closely, but
+  * it leaves the settling check of penrix/iip3.py nothing to compare
   set f_low = 3.9e9
   set f_high = 4.1e9
-  set settle = 10n
-  set stop = 30n
+  set settle = 5n
+  set stop = 25n
   echo "tones $f_low $f_high" > twotone_levels.txt
   echo "periods 2" >> twotone_levels.txt
   echo "levels $&twotone_levels" >> twotone_levels.txt

@@ -11,7 +11,13 @@ rref vdd iref 1meg
 vsource emf 0 dc 0 ac 1
 rsource emf rfin 50
 rload rfout 0 50
-xdut rfin rfout iref vdd 0 penrix_lna
+* mode controls at the supply's logic levels, amplify
+vcore_en core_en_drive 0 dc {vdd}
+rcore_en core_en_drive core_en 1k
+vbyp_on byp_on_drive 0 dc 0
+rbyp_on byp_on_drive byp_on 1k
+
+xdut rfin rfout iref vdd 0 byp_on core_en penrix_lna
 
 * second copy with its own supply: gn is driven by a test current, and the input
 * network hangs on spare nodes so that only ls stays on sn
@@ -23,7 +29,7 @@ rref2 vdd2 iref2 1meg
 itest 0 gate ac 1
 xin2 spare_in spare_gate sn2 0 input_match
 rspare spare_gate 0 1meg
-xcore2 gate sn2 gp2 out2 iref2 vdd2 0 lna_core
+xcore2 gate sn2 gp2 out2 iref2 vdd2 0 core_en lna_core
 xout2 out2 rfout2 0 output_match
 rload2 rfout2 0 50
 
@@ -41,7 +47,7 @@ let supply_pin = v(vdd)
 let drain_offset_mv = 1000*(v(xdut.out) - supply_pin/2)
 let ota_headroom_mv = 1000*min(v(xdut.gp), supply_pin - v(xdut.gp))
 let drain2_offset_mv = 1000*(v(out2) - v(vdd2)/2)
-let ota2_headroom_mv = 1000*min(v(xcore2.xservo.ota), v(vdd2) - v(xcore2.xservo.ota))
+let ota2_headroom_mv = 1000*min(v(xcore2.ota), v(vdd2) - v(xcore2.ota))
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "ota_headroom_mv = $&ota_headroom_mv"
 let copy_ok = abs(drain2_offset_mv) <= 30*supply_pin & ota2_headroom_mv >= 50

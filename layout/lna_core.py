@@ -18,8 +18,8 @@ tempfile.tempdir = None
 # device sizes in um
 MN = dict(w=65.8, l=0.13, ng=5)
 MP = dict(w=160.8, l=0.13, ng=12)
-CC = 26.7
-CP = 6
+CC = 26.6
+CP = 4.7
 MREP = dict(w=1.37, l=0.13)
 MTAP = dict(w=0.3, l=0.13)
 MPB = dict(w=100.0, l=2.0, ng=25)
@@ -37,6 +37,14 @@ CCOMP2 = 49.2
 CFAST = dict(w=2360.0, l=1.0)
 CDAMP = dict(w=1580.0, l=5.0)
 RDAMP = dict(w=165.0, l=1.0)
+MCLAMP = dict(w=32.2, l=0.13, ng=7)
+MDRAIN = dict(w=42.0, l=0.13, ng=8)
+MDUMP = dict(w=2.0, l=0.13)
+MTAILOFF = dict(w=1.0, l=0.13)
+MPULL = dict(w=8.0, l=0.13, ng=2)
+MINVP = dict(w=2.0, l=0.13)
+MINVN = dict(w=1.0, l=0.13)
+MREFOFF = dict(w=1.0, l=0.13)
 
 # decoupling fingers stay under 19.5 um, so that the one substrate tie along the ring meets LU.b
 DECAP_FINGER = 19.0
@@ -330,9 +338,10 @@ def active_of(cell):
     return max((b.dbbox() for b in cell.shapes(layout.layer(LAYER["Activ"], 0)).each()), key=lambda b: b.area())
 
 
-def place_active(cell, x, y):
-    area, bounds = active_of(cell), cell.dbbox()
-    return place(cell, x - area.left + bounds.left, y - area.bottom + bounds.bottom)
+def place_active(cell, x, y, rotation=0):
+    turn = pya.DCplxTrans(1, rotation, False, 0, 0)
+    area, bounds = active_of(cell).transformed(turn), cell.dbbox().transformed(turn)
+    return place(cell, x - area.left + bounds.left, y - area.bottom + bounds.bottom, rotation)
 
 
 def outline(part):
@@ -796,12 +805,163 @@ via("Metal1", "Metal2", rep["vss"].left, rep["vss"].bottom, rep["vss"].right, y_
 ring = mn.bbox
 box("Metal1", ring.right - 0.3, ring.bottom + 1.0, rep["vss"].left + 0.2, ring.top - 1.0)
 
+# power-down switches
+
+def switch(kind, size, x, y, rotation=0):
+    cell = pcell(kind, w=um(size["w"]), l=um(size["l"]), ng=size.get("ng", 1))
+    return place_active(cell, x, y, rotation)
+
+
+def strip(part, index):
+    return strips(part)[index].transformed(part.trans)
+
+
+def reach(part, index, y):
+    return extend(part, index, (part.trans.inverted() * pya.DPoint(0, y)).y)
+
+
+spans = [(0.06, 0.44), (0.56, 0.94)]
+
+# gn clamp over the gate feed, its drains straight down onto the feed
+fingers = MCLAMP["ng"]
+clamp_width = active_of(pcell("nmos", w=um(MCLAMP["w"]), l=um(MCLAMP["l"]), ng=fingers)).width()
+clamp = switch("nmos", MCLAMP, gn_right.left - 1.8 - clamp_width, y_gn + 1.9)
+area = outline(clamp)
+clamp_gn, clamp_vss = rails(clamp, spans, [1 - i % 2 for i in range(fingers + 1)])
+box("Metal2", clamp_gn.left, y_gn, clamp_gn.right, clamp_gn.top)
+clamp_gate = gate_bar(clamp, range(fingers))
+clamp_tie = tie("ptap1", area.right + 0.6, area.bottom, area.right + 1.6, area.top)
+via("Metal1", "Metal2", clamp_tie.left, clamp_vss.bottom, clamp_tie.right, clamp_vss.top)
+ground = strap(clamp_vss.center().y, clamp_vss.left, clamp_vss.height())
+
+# drain switch beside Mp, turned so that its source column runs into a strap as wide as the device
+out = rf["out"]
+fingers = MDRAIN["ng"]
+across = active_of(pcell("nmos", w=um(MDRAIN["w"]), l=um(MDRAIN["l"]), ng=fingers)).width()
+drain = switch("nmos", MDRAIN, gp_right.right + 2.0, out.bottom - 1.0 - across, 90)
+area = outline(drain)
+drain_vss, drain_out = rails(drain, spans, [i % 2 for i in range(fingers + 1)])
+on("Metal2", "Metal3", drain_out)
+box("Metal3", drain_out.left, drain_out.bottom, drain_out.right, out.top)
+box("Metal3", out.right - 0.5, out.bottom, drain_out.right, out.top)
+drain_gate = gate_bar(drain, range(fingers))
+drain_tie = tie("ptap1", area.right + 0.6, area.bottom, area.right + 1.6, area.top)
+on("Metal1", "Metal2", drain_tie)
+drain_ground = strap(area.center().y, drain_vss.left, area.height())
+
+# inverter under the drain switch's strap, fed from the ring
+x_core_off = drain_tie.right + 0.9
+invn = switch("nmos", MINVN, x_core_off + 1.0, core.bottom + 2.7)
+x_invp = outline(invn).right + 1.4
+invp = switch("pmos", MINVP, x_invp, core.bottom + 2.2)
+ntap = tie("ntap1", x_invp, core.bottom + 0.4, x_invp + 1.0, core.bottom + 1.4)
+well(ntap, outline(invp))
+reach(invp, 1, ntap.center().y)
+on("Metal1", "Metal3", ntap)
+box("Metal3", ntap.left, core.bottom - 0.5, ntap.right, ntap.top)
+source = strip(invn, 0)
+y_source = drain_ground.bottom + 0.7
+reach(invn, 0, y_source)
+via("Metal1", "Metal2", source.left, y_source - 0.6, source.right, y_source)
+n_drain, p_drain = strip(invn, 1), strip(invp, 0)
+y_join = outline(invn).center().y
+box("Metal1", n_drain.left, y_join - 0.2, p_drain.right, y_join + 0.2)
+x_join = (n_drain.right + p_drain.left) / 2
+pad("Metal1", "Metal4", x_join, y_join)
+n_gate = gate_bar(invn, [0], False)
+p_gate = gate_bar(invp, [0], True)
+
+# iref dump beside Rfeed1, under the clamp's strap
+dump = switch("nmos", MDUMP, rfeed1.bbox.right + 1.2, ground.bottom - 1.0 - MDUMP["w"])
+area = outline(dump)
+iref_tap = strip(dump, 0)
+y_tap = area.center().y
+via("Metal1", "Metal3", iref_tap.left, y_tap - 0.3, iref_tap.right, y_tap + 0.3)
+wire("Metal3", 0.6, (x_iref, y_tap), (iref_tap.center().x, y_tap))
+source = strip(dump, 1)
+reach(dump, 1, ground.bottom + 0.6)
+via("Metal1", "Metal2", source.left, ground.bottom, source.right, ground.bottom + 0.6)
+dump_tie = tie("ptap1", area.right + 0.6, area.bottom, area.right + 1.6, ground.top)
+via("Metal1", "Metal2", dump_tie.left, ground.bottom, dump_tie.right, ground.top)
+dump_gate = gate_bar(dump, [0], False)
+
+# core_off from the inverter up to the three nmos switches
+x_clamp = clamp_gate.right - 0.4
+wire("Metal4", 0.6, (x_join, y_join), (x_core_off, y_join), (x_core_off, clamp_gate.center().y), (x_clamp, clamp_gate.center().y))
+pad("Metal1", "Metal4", x_clamp, clamp_gate.center().y)
+for gate in (drain_gate, dump_gate):
+    pad("Metal1", "Metal4", *center(gate))
+    wire("Metal4", 0.6, center(gate), (x_core_off, gate.center().y))
+
+# tail switch at the end of the bias row, on pbias and in the row's well
+y_rail = row["pbias"].center().y
+tail_off = switch("pmos", MTAILOFF, row["pbias"].right + 1.16, y_rail - MTAILOFF["w"] / 2)
+area = outline(tail_off)
+box("NWell", row["box"].right - 0.5, area.bottom - 0.31, area.right + 0.31, area.top + 0.31)
+bias_tap = strip(tail_off, 0)
+via("Metal1", "Metal2", bias_tap.left, y_rail - 0.4, bias_tap.right, y_rail + 0.4)
+box("Metal2", row["pbias"].right - 0.5, y_rail - 0.4, bias_tap.right, y_rail + 0.4)
+supply = strip(tail_off, 1)
+reach(tail_off, 1, core.top - 1.4)
+via("Metal1", "Metal3", supply.left, core.top - 2.0, supply.right, core.top - 1.4)
+box("Metal3", supply.center().x - 0.2, core.top - 2.0, supply.center().x + 0.2, core.top)
+tail_gate = gate_bar(tail_off, [0], False)
+
+# ota pull-up between the input pair and the bias row, draining onto the load's ota rail
+fingers = MPULL["ng"]
+pull = switch("pmos", MPULL, pair["box"].right + 5.5, load["box"].top + 1.6)
+area = outline(pull)
+pull_ota, pull_vdd = rails(pull, spans, [1 - i % 2 for i in range(fingers + 1)])
+box("Metal2", pull_ota.left, load["ota"].center().y, pull_ota.right, pull_ota.top)
+pull_tie = tie("ntap1", area.right + 0.6, area.bottom, area.right + 1.6, area.top)
+well(pull_tie, area)
+via("Metal1", "Metal2", pull_tie.left, pull_vdd.bottom, pull_tie.right, pull_vdd.top)
+box("Metal2", pull_vdd.left, pull_vdd.bottom, pull_tie.right, pull_vdd.top)
+box("Metal2", pull_tie.left, pull_vdd.bottom, pull_tie.right, row["vdd"].bottom + 0.5)
+pull_gate = gate_bar(pull, range(fingers))
+
+# core_en from its port to the inverter, then up the right side to the servo's two switches
+y_en = n_gate.center().y
+x_branch = outline(invp).right + 0.8
+x_core_en = max(rfeed1.bbox.right + 4.8, x_branch + 2.5)
+pad("Metal1", "Metal2", *center(n_gate))
+pad("Metal1", "Metal2", *center(p_gate))
+wire("Metal2", 0.6, center(n_gate), (x_core_en, y_en))
+wire("Metal2", 0.6, (x_branch, y_en), (x_branch, p_gate.center().y), center(p_gate))
+pad("Metal2", "Metal4", x_core_en, y_en)
+x_up, y_turn = tail_gate.center().x, cbias.bbox.bottom - 4.5
+wire("Metal4", 0.6, (x_core_en, y_en), (x_core_en, y_turn), (x_up, y_turn), center(tail_gate))
+pad("Metal1", "Metal4", *center(tail_gate))
+pad("Metal1", "Metal4", *center(pull_gate))
+wire("Metal4", 0.6, center(pull_gate), (x_up, pull_gate.center().y))
+
+# reference lift above the divider's ref tap, its supply dropped on Metal3 from the pull-up's tie
+width = active_of(pcell("pmos", w=um(MREFOFF["w"]), l=um(MREFOFF["l"]), ng=1)).width()
+ref_off = switch("pmos", MREFOFF, pull_tie.left - 0.6 - width, ends["ref"].top + 4.0)
+area = outline(ref_off)
+ntap = tie("ntap1", pull_tie.left, area.bottom, pull_tie.right, area.top)
+well(ntap, area)
+supply = strip(ref_off, 1)
+box("Metal1", supply.left, supply.bottom, ntap.left + 0.3, supply.top)
+on("Metal1", "Metal3", ntap)
+x_drop = ntap.center().x
+box("Metal3", x_drop - 0.3, ntap.bottom, x_drop + 0.3, pull_vdd.top)
+via("Metal2", "Metal3", pull_tie.left, pull_vdd.bottom, pull_tie.right, pull_vdd.top)
+ref_tap = strip(ref_off, 0)
+y_tap = area.center().y
+box("Metal1", x_ref - 0.3, y_tap - 0.2, ref_tap.right, y_tap + 0.2)
+pad("Metal1", "Metal3", x_ref, y_tap)
+ref_gate = gate_bar(ref_off, [0], False)
+pad("Metal1", "Metal4", *center(ref_gate))
+wire("Metal4", 0.6, center(ref_gate), (x_up, ref_gate.center().y))
+
 label("Metal2", "gn", gn_left.center().x, y_gn)
 label("Metal2", "gp", gp_left.center().x, y_gp)
 label("Metal3", "sn", sn.center().x, sn.center().y)
 label("Metal3", "out", rf["out"].left + 0.5, rf["out"].center().y)
 label("Metal1", "vss", outer.left + 1.0, outer.bottom + 1.0)
 label("Metal3", "vdd", core.left - 1.5, core.bottom - 1.5)
+label("Metal2", "core_en", (x_branch + x_core_en) / 2, y_en)
 
 top.transform(pya.DTrans(-outer.left, -outer.bottom))
 layout.write(sys.argv[1])

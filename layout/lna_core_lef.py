@@ -16,6 +16,7 @@ PORTS = {
     "iref": ("INPUT", "SIGNAL"),
     "vdd": ("INOUT", "POWER"),
     "vss": ("INOUT", "GROUND"),
+    "core_en": ("INPUT", "SIGNAL"),
 }
 
 

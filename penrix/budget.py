@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from penrix.noise_shares import SHARE_NAMES
 from penrix.records import RecordError, read_figures
 
 CLOSURE_DB = 0.3
@@ -32,6 +33,25 @@ BENCH_LOGS = {
     "nf_bench_db": ("noise", "run.log", "nf_db"),
     "iip3_bench_dbm": ("twotone", "post.log", "iip3_dbm"),
 }
+
+# contributors from the noise bench's post script, with their stage
+SHARES_LOG = ("noise", "post.log")
+CONTRIBUTORS = {
+    "input_coils_share_pct": ("losses of Lin, L1 and Ls", "input network"),
+    "mn_rgate_share_pct": ("Mn gate resistance", "core"),
+    "mp_rgate_share_pct": ("Mp gate resistance", "core"),
+    "mn_channel_share_pct": ("Mn channel", "core"),
+    "mp_channel_share_pct": ("Mp channel", "core"),
+    "mn_other_share_pct": ("Mn, other sources", "core"),
+    "mp_other_share_pct": ("Mp, other sources", "core"),
+    "rd_share_pct": ("Rd across Ld", "output network"),
+    "output_coils_share_pct": ("losses of Ld and L2", "output network"),
+    "bypass_path_share_pct": ("bypass switch, off", "bypass path"),
+    "rest_share_pct": ("bias, servo, power-down, decoupling and capacitor losses", "all"),
+}
+
+# the post script rounds each share, so their sum may stray from 100 by this much
+SHARE_SUM_TOLERANCE_PCT = 0.1
 
 NUMBER = r"[+-]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|nan|inf|infinity)"
 LINE = re.compile(rf"\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*", re.IGNORECASE)
@@ -162,6 +182,18 @@ def read_log_figure(path, name):
     return read_figures(path, [name])[name]
 
 
+def read_shares(path):
+    """The contributor shares of a noise bench's post log, in percent."""
+    shares = read_figures(path, list(SHARE_NAMES))
+    negative = [name for name, value in shares.items() if value < 0]
+    if negative:
+        raise RecordError(f"{path}: {', '.join(negative)} below zero")
+    total = sum(shares.values())
+    if abs(total - 100) > SHARE_SUM_TOLERANCE_PCT:
+        raise RecordError(f"{path}: the shares add up to {total:.3f}%, not 100%")
+    return shares
+
+
 def noise_budget(record):
     n_source = record["n_source"]
     ga_input = to_linear(record["ga_input_db"])
@@ -268,7 +300,7 @@ def closure_line(corner, closure, source):
     )
 
 
-def corner_section(corner, record, sources):
+def corner_section(corner, record, sources, shares, shares_source):
     lines = [corner, "-" * len(corner), ""]
 
     rows = []
@@ -277,6 +309,9 @@ def corner_section(corner, record, sources):
         rows.append([row.stage, gain, f"{row.nf_db:.2f}", f"{row.cascade_nf_db:.2f}", f"{row.share_pct:.1f}"])
     header = ["stage", "available gain (dB)", "NF (dB)", "cascade NF (dB)", "share of excess noise (%)"]
     lines += list_table(header, rows) + [""]
+
+    rows = [[label, stage, f"{shares[name]:.2f}"] for name, (label, stage) in CONTRIBUTORS.items()]
+    lines += list_table(["contributor", "stage", "share of excess noise (%)"], rows) + [""]
 
     iip3 = iip3_budget(record)
     rows = [
@@ -292,6 +327,7 @@ def corner_section(corner, record, sources):
     nf, intercept = closures(record)
     model_gap = iip3.total_dbm - record["iip3_model_dbm"]
     lines += [
+        f"- {corner}: contributor shares from {shares_source}",
         f"- {closure_line(corner, nf, sources['nf_bench_db'])}",
         f"- {closure_line(corner, intercept, sources['iip3_bench_dbm'])}",
         f"- {corner}: the sum less the model's own two-tone ({record['iip3_model_dbm']:+.2f} dBm)"
@@ -318,10 +354,16 @@ def page(corners, paths, core_view):
         " output match's load) bring to the model's two-tone.",
         f"Both sums come from the Verilog-A model, and each must close within {CLOSURE_DB:g} dB"
         f" on the transistor bench of the same corner on the {core_view} core.",
+        "The contributor tables come from the noise bench's .noise on the transistors of the"
+        f" {core_view} amplifier at the same corner, not from the model. They give each source's"
+        " share of the amplifier's own output noise at 4 GHz, which is its excess noise because"
+        " the bench's source resistor is silent. The gate resistance and the channel of Mn and"
+        " Mp are given apart, and their other sources (induced gate, substrate, junction, gate"
+        " current and flicker noise) together.",
         "",
     ]
-    for corner, record, sources in corners:
-        lines += corner_section(corner, record, sources)
+    for corner, record, sources, shares, shares_source in corners:
+        lines += corner_section(corner, record, sources, shares, shares_source)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -337,7 +379,7 @@ def arguments(argv):
     parser.add_argument("record_worst", type=Path)
     parser.add_argument("--worst-corner", required=True, type=corner_name)
     parser.add_argument("--output", required=True, type=Path)
-    parser.add_argument("--run", type=Path, help="sign-off spec folder whose bench logs give missing figures")
+    parser.add_argument("--run", type=Path, help="sign-off spec folder whose bench logs give the noise shares and any missing figures")
     parser.add_argument("--core-view", choices=("extracted", "schematic"), default="extracted")
     for corner in ("tt", "worst"):
         parser.add_argument(f"--nf-bench-{corner}", type=float)
@@ -354,10 +396,13 @@ def main(argv=None):
     inputs = [("tt", args.record_tt, given["tt"]), (args.worst_corner, args.record_worst, given["worst"])]
 
     try:
+        if args.run is None:
+            raise RecordError("the noise shares need --run, the sign-off spec folder")
         corners = []
         for corner, path, figures in inputs:
             record, sources = fill_bench(read_budget(path), path, corner, figures, args.run)
-            corners.append((corner, record, sources))
+            shares_path = args.run.joinpath(SHARES_LOG[0], corner, SHARES_LOG[1])
+            corners.append((corner, record, sources, read_shares(shares_path), shares_path))
         text = page(corners, [args.record_tt, args.record_worst], args.core_view)
     except RecordError as error:
         print(f"budget: {error}", file=sys.stderr)
@@ -367,7 +412,7 @@ def main(argv=None):
     args.output.write_text(text)
 
     status = 0
-    for corner, record, sources in corners:
+    for corner, record, sources, _, _ in corners:
         for closure in closures(record):
             name = "nf_bench_db" if closure.quantity == "NF" else "iip3_bench_dbm"
             print(closure_line(corner, closure, sources[name]))

@@ -11,7 +11,9 @@ keeps the cell's own overlap and fringe capacitance, which a capacitance-only
 extraction does not put back. Its pre_layout is the global parameter
 pair_pre_layout (1 in spice/pair_pre_layout.spice), so that the bound rows can
 scale that estimate; with 0 the core would look faster and less stable than
-drawn.
+drawn. The plain switches on the RF nets (the gn clamp and the drain switch)
+keep the same estimate at its calibrated value, pre_layout=1, so that their
+off capacitance loads gn and out in full.
 """
 
 import re
@@ -22,6 +24,7 @@ RF_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 PRE_LAYOUT = "pair_pre_layout"
+RF_NETS = ("gn", "out")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -126,9 +129,23 @@ def merge(lines, drains):
     return merged
 
 
+def switches_in_full(lines, nets=RF_NETS):
+    """Give the plain MOS devices with a drain or source on an RF net pre_layout=1."""
+    kept = []
+    for line in lines:
+        fields = line.split()
+        if line[:1] in "xXmM" and len(fields) > 5 and fields[5] in RF_MODELS and \
+                "rfmode=1" not in fields and ({fields[1], fields[3]} & set(nets)):
+            if not any(field.startswith("pre_layout=") for field in fields):
+                raise MergeError(f"{fields[0]} on an RF net has no pre_layout to set")
+            line = " ".join("pre_layout=1" if field.startswith("pre_layout=") else field for field in fields)
+        kept.append(line)
+    return kept
+
+
 def main(source, target, nmos_drain="out", pmos_drain="out"):
     lines = Path(source).read_text().splitlines()
-    merged = merge(lines, {"sg13_lv_nmos": nmos_drain, "sg13_lv_pmos": pmos_drain})
+    merged = switches_in_full(merge(lines, {"sg13_lv_nmos": nmos_drain, "sg13_lv_pmos": pmos_drain}))
     header = f"* lna_core, extracted by the project: the RF fingers of {source} merged into one device each"
     Path(target).write_text("\n".join([header, *merged]) + "\n")
 

@@ -16,15 +16,24 @@ def sizes(line):
     return {key: value(number) for key, number in SIZE.findall(line)}
 
 
-def schematic_devices():
+BIAS_CELLS = ("rf_pair", "bias_mirror", "servo")
+ALL_CELLS = BIAS_CELLS + ("power_down", "bypass_switch")
+
+
+def schematic_devices(cells=ALL_CELLS):
     devices = {}
-    for cell in ("rf_pair", "bias_mirror", "servo"):
+    for cell in cells:
         path = NETLISTS / f"{cell}.spice"
         if not path.is_file():
             pytest.fail(f"{path} is missing; run make netlist first")
         for line in path.read_text().splitlines():
             if line.startswith("XM"):
-                devices[line.split()[0][1:].lower()] = (line.split()[5], sizes(line))
+                name = line.split()[0][1:].lower()
+                device = (line.split()[5], sizes(line))
+                # a name drawn in two cells is only a copy's name if both are the same device
+                if devices.get(name, device) != device:
+                    pytest.fail(f"{name} differs between the cells, so a copy of it is ambiguous")
+                devices[name] = device
     return devices
 
 
@@ -37,7 +46,7 @@ def bench_copies(bench):
     return copies
 
 
-@pytest.mark.parametrize("bench", ["headroom.sp", "twotone.sp", "sparam.sp"])
+@pytest.mark.parametrize("bench", ["headroom.sp", "twotone.sp", "sparam.sp", "bypass.sp"])
 def test_copies_match_schematic(bench):
     devices = schematic_devices()
     copies = bench_copies(bench)
@@ -50,7 +59,7 @@ def test_copies_match_schematic(bench):
 
 
 def test_headroom_copies_every_bias_and_servo_device():
-    devices = schematic_devices()
+    devices = schematic_devices(BIAS_CELLS)
     wanted = {name for name in devices if name not in ("mn", "mp")}
     assert set(bench_copies("headroom.sp")) == wanted
 

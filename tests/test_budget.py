@@ -5,18 +5,23 @@ import pytest
 from penrix.budget import (
     cascade_iip3_dbm,
     closures,
+    fill_bench,
     friis_nf_db,
     iip3_budget,
     main,
     noise_budget,
     read_budget,
     read_log_figure,
+    read_shares,
 )
 from penrix.records import RecordError
 
 # unequal stage noise (0.9, 8.2 and 0.5 against 8.0 for the source) that
 # closes on both bench figures, laid out the way the model bench writes it
 BUDGET_CASE = Path(__file__).parent / "cases" / "budget_tt.txt"
+
+# the noise bench's post log for tests/cases/noise_shares/extracted_pair.txt
+SHARES_CASE = Path(__file__).parent / "cases" / "noise_shares" / "post_log.txt"
 
 
 def case_with(tmp_path, *names, value=None):
@@ -26,6 +31,14 @@ def case_with(tmp_path, *names, value=None):
     path = tmp_path / "budget.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def spec_folder(tmp_path, corners=("tt", "ss")):
+    run = tmp_path / "spec"
+    for corner in corners:
+        (run / "noise" / corner).mkdir(parents=True)
+        (run / "noise" / corner / "post.log").write_text(SHARES_CASE.read_text())
+    return run
 
 
 def test_known_cascade():
@@ -73,7 +86,8 @@ def test_miss_fails_closure(tmp_path, name, value, quantity):
 
 def test_command_writes_page(tmp_path, capsys):
     output = tmp_path / "doc" / "error_budget.rst"
-    status = main([str(BUDGET_CASE), str(BUDGET_CASE), "--worst-corner", "ss", "--output", str(output)])
+    run = spec_folder(tmp_path)
+    status = main([str(BUDGET_CASE), str(BUDGET_CASE), "--worst-corner", "ss", "--output", str(output), "--run", str(run)])
     assert status == 0
     text = output.read_text()
     assert "penrix/budget.py" in text.splitlines()[3]
@@ -82,10 +96,84 @@ def test_command_writes_page(tmp_path, capsys):
     assert "misses" not in capsys.readouterr().out
 
 
+def table_rows(text, first_cell):
+    """Rows of each list-table whose header starts with first_cell, as lists of cells."""
+    tables = []
+    for block in text.split(".. list-table::")[1:]:
+        rows = []
+        for line in block.splitlines()[2:]:
+            if line.startswith("   * - "):
+                rows.append([line[len("   * - "):]])
+            elif line.startswith("     - ") and rows:
+                rows[-1].append(line[len("     - "):])
+            elif line.strip() and not line.startswith("   "):
+                break
+        if rows and rows[0][0] == first_cell:
+            tables.append(rows[1:])
+    return tables
+
+
+def test_page_names_contributors(tmp_path):
+    output = tmp_path / "error_budget.rst"
+    run = spec_folder(tmp_path)
+    assert main([str(BUDGET_CASE), str(BUDGET_CASE), "--worst-corner", "ss", "--output", str(output), "--run", str(run)]) == 0
+    text = output.read_text()
+    assert "noise bench's .noise on the transistors" in text
+    assert "not from the model" in text
+    assert f"ss: contributor shares from {run / 'noise' / 'ss' / 'post.log'}" in text
+
+    tables = table_rows(text, "contributor")
+    assert len(tables) == 2
+    for rows in tables:
+        shares = {row[0]: (row[1], float(row[2])) for row in rows}
+        assert shares["Mn gate resistance"] == ("core", 16.0)
+        assert shares["Mp gate resistance"] == ("core", 12.0)
+        assert shares["Mn channel"] == ("core", 7.0)
+        assert shares["Mp channel"] == ("core", 14.0)
+        assert shares["Rd across Ld"] == ("output network", 0.5)
+        assert shares["losses of Ld and L2"] == ("output network", 2.5)
+        assert shares["losses of Lin, L1 and Ls"] == ("input network", 28.0)
+        assert sum(share for _, share in shares.values()) == pytest.approx(100, abs=0.05)
+
+
+def test_missing_shares_log(tmp_path, capsys):
+    output = tmp_path / "error_budget.rst"
+    run = spec_folder(tmp_path, corners=("tt",))
+    status = main([str(BUDGET_CASE), str(BUDGET_CASE), "--worst-corner", "ss", "--output", str(output), "--run", str(run)])
+    assert status == 2
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1
+    assert str(run / "noise" / "ss" / "post.log") in error
+    assert not output.exists()
+
+    # without a run folder there is no shares log at all
+    assert main([str(BUDGET_CASE), str(BUDGET_CASE), "--worst-corner", "ss", "--output", str(output)]) == 2
+    assert "--run" in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("rest_share_pct = 6.500", "rest_share_pct = 7.500", "add up to 101.000%"),
+        ("rd_share_pct = 0.500", "", "no rd_share_pct line"),
+        ("rd_share_pct = 0.500", "rd_share_pct = -0.500", "below zero"),
+        ("rd_share_pct = 0.500", "rd_share_pct = nan", "not finite"),
+        ("rd_share_pct = 0.500", "rd_share_pct = 0.500\nrd_share_pct = 0.500", "second time"),
+    ],
+)
+def test_shares_log_checked(tmp_path, old, new, message):
+    log = tmp_path / "post.log"
+    log.write_text(SHARES_CASE.read_text().replace(old, new))
+    with pytest.raises(RecordError, match=message):
+        read_shares(log)
+
+
 def test_command_miss_exits_after_page(tmp_path, capsys):
     output = tmp_path / "error_budget.rst"
     worst = case_with(tmp_path, "nf_bench_db", value=3.924)
-    status = main([str(BUDGET_CASE), str(worst), "--worst-corner", "ss", "--output", str(output)])
+    run = spec_folder(tmp_path)
+    status = main([str(BUDGET_CASE), str(worst), "--worst-corner", "ss", "--output", str(output), "--run", str(run)])
     assert status == 1
     assert output.is_file()
     assert "ss: NF misses" in capsys.readouterr().out
@@ -93,9 +181,8 @@ def test_command_miss_exits_after_page(tmp_path, capsys):
 
 def test_bench_figures_from_run_folder(tmp_path):
     record = case_with(tmp_path, "nf_bench_db", "iip3_bench_dbm")
-    run = tmp_path / "spec"
+    run = spec_folder(tmp_path)
     for corner in ("tt", "ss"):
-        (run / "noise" / corner).mkdir(parents=True)
         (run / "noise" / corner / "run.log").write_text("drain_offset_mv = 1.2\nnf_db = 3.52\n")
         (run / "twotone" / corner).mkdir(parents=True)
         (run / "twotone" / corner / "post.log").write_text("iip3_dbm = 4.3\niip3_m30_dbm = 4.31\n")
@@ -109,6 +196,8 @@ def test_bench_figures_from_run_folder(tmp_path):
 
     # neither place holds them
     assert main(arguments) == 2
+    with pytest.raises(RecordError, match="neither"):
+        fill_bench(read_budget(record), record, "ss", {}, None)
 
 
 def test_log_without_figure(tmp_path):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from penrix.merge_rf import MergeError, merge, value
+from penrix.merge_rf import MergeError, merge, switches_in_full, value
 
 CASE = Path(__file__).parent / "cases" / "extracted_fingers.spice"
 DRAINS = {"sg13_lv_nmos": "out", "sg13_lv_pmos": "out"}
@@ -57,3 +57,23 @@ def test_garbled_number_fails():
              for line in CASE.read_text().splitlines()]
     with pytest.raises(MergeError):
         merge(lines, DRAINS)
+
+
+def test_switches_on_rf_nets_keep_the_in_cell_estimate():
+    lines = CASE.read_text().splitlines()
+    lines.insert(-1, "X6 gn off vss vss sg13_lv_nmos w=5u l=0.13u ad=1p as=1p pd=7u ps=7u pre_layout=0")
+    lines.insert(-1, "X7 vss off out vss sg13_lv_nmos w=5u l=0.13u ad=1p as=1p pd=7u ps=7u pre_layout=0")
+    kept = switches_in_full(merge(lines, DRAINS))
+    switches = [line for line in kept if line.startswith(("X6 ", "X7 "))]
+    assert len(switches) == 2 and all(line.endswith("pre_layout=1") for line in switches)
+    # the decoupling device sits on vdd and vss only and keeps magic's value
+    assert any(line.startswith("X5 ") and "pre_layout=0" in line for line in kept)
+    # the merged pair keeps its own parameter
+    assert any(line.startswith("Xrf_") and "pre_layout={pair_pre_layout}" in line for line in kept)
+
+
+def test_switch_without_pre_layout_fails():
+    lines = CASE.read_text().splitlines()
+    lines.insert(-1, "X6 gn off vss vss sg13_lv_nmos w=5u l=0.13u")
+    with pytest.raises(MergeError):
+        switches_in_full(merge(lines, DRAINS))

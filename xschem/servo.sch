@@ -9,6 +9,8 @@ C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=gp}
 C {devices/iopin.sym} 0 -60 0 0 {name=p3 lab=pbias}
 C {devices/iopin.sym} 0 -40 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 -20 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=ota}
+C {devices/iopin.sym} 0 20 0 0 {name=p7 lab=ref}
 T {both dividers use one 25k rppd unit, so the set point tracks vdd and the sheet resistance.} 0 -480 0 0 0.25 0.25 {}
 T {sense = 0.8 out and ref = 0.4 vdd hold the drain at vdd/2 with the ota inputs at 0.4 vdd.} 0 -450 0 0 0.25 0.25 {}
 T {csense and cref 0.43 pF put the filter pole near 18 MHz with the 20k divider source.} 0 -420 0 0 0.25 0.25 {}

@@ -1,0 +1,1 @@
+cd /project/build/signoff/penrix/cells/lna_core && magic -dnull -noconsole extract.tcl
