@@ -299,7 +299,10 @@ Attempt 2, fewer and wider fingers
   it adds at the gates damps the gain peak where K is lowest. With the same
   widths, Mn in 5 fingers of 13.16 um and Mp in 12 fingers of 13.4 um gave
   K 1.059 at 0.75 at ss against 1.004, S21 8.25 dB at 1.25 and S11
-  -7.50 dB at 0.75, with NF 0.02 dB higher at 1.25. The wider fingers also
+  -7.50 dB at 0.75, with NF 0.02 dB higher at 1.25 (ss, the same networks
+  and Rd on copies of the extracted netlist, so the 0.02 dB is the fingers'
+  own cost; the release's NF rise also holds Rd halved and the networks
+  retuned, and the noise bench's shares now name each contributor). The wider fingers also
   raise the current of Mn for the same gate voltage, which the probe on
   copies of the netlist did not show: the drawn core gave 6.97 mA at tt
   (+12.4% on 62 iref), 86 mV of OTA margin and 90 mV of headroom at ss. The
@@ -621,8 +624,10 @@ Cut and linear records
 
 Probe names
   A port takes the parent's net name, so the shared drain is
-  ``v(xdut.out)`` from a bench, not ``v(xdut.xcore.out)``, while the OTA
-  output inside the servo is ``v(xdut.xcore.xservo.ota)``.
+  ``v(xdut.out)`` from a bench, not ``v(xdut.xcore.out)``. The OTA output
+  and the reference input are ports of the servo since the power-down
+  reaches them, so they are ``v(xdut.xcore.ota)`` and ``v(xdut.xcore.ref)``,
+  while the sense node stays ``v(xdut.xcore.xservo.sense)``.
 
 ngspice control traps
   A ``meas when`` at an exact maximum fails with "out of interval" and voids
@@ -630,3 +635,82 @@ ngspice control traps
   new analysis opens a plot, so values are carried across in control
   variables. Every "name = number" line is taken as a figure, so
   intermediate values are not printed in that form.
+
+Gain-step bypass
+----------------
+
+The bypass path (bypass_switch, a schematic leaf with estimated wire loads)
+and the power-down devices of the drawn core (power_down) were added to the
+release's amplifier, and both modes' rows were run on the project's
+extraction of lna_core. The searches below ran on copies of the decks that
+``signoff sim`` wrote, with the component values put into copies of
+cells.spice, at ss, ff, sf and fs, at the pair's pre_layout of 0.75, 1 and
+1.25, in bypass, and with zin at ss and ff for x. They were scored on the
+least margin to every row of sparam and to x of at most 0.895.
+
+Attempt 1, the plan's starting point
+  The plan's sizes (273 um series switches, a 295 um shunt, DC blocks of
+  67.7 and 53.2 um square, a 35 um clamp, a 56.5 um drain switch, Cp of
+  5.0 um and its networks) gave, on an extraction with the power-down
+  devices added, bypass S11 of -5.22 dB (ss) to -6.04 dB (ff) against the
+  -7 dB row and bypass S21 of -7.19 dB at ss. In amplify the bound rows
+  missed: K 0.9995 and S11 -6.79 dB at 0.75, S21 8.08 dB at 1.25 (ss). The
+  path alone between 50 ohm ports in bypass had S11 of -6.9 dB at
+  4.85 GHz (ss). The junctions of the large switches load its three nodes,
+  and the estimated wire loads cost about 1 dB of that S11.
+  Fix: 180 um series switches and a 100 um shunt gave the path alone
+  -1.34 to -1.46 dB of S21 and better than -9.3 dB of S11 across the band.
+  A 50 um shunt would still hold the isolation row, but gains little more.
+
+Attempt 2, a linearised search over every size
+  Sixteen values (both networks, Cp, both DC blocks and the four switch
+  widths) were stepped by a trust-region search on a linear model of the
+  margins. Every bypass row was met after two steps, but the search then
+  stalled with S21 at 1.25 at 8.03 dB (ss) and 8.08 dB (sf): the worst
+  margin is a maximum over frequency and corner, and its linear model
+  predicted gains that the next run did not give.
+  Fix: a Nelder-Mead search, first with the bypass S21 design target of
+  -6 dB as a soft row, then without it, since the target is a record.
+
+Attempt 3, the drain switch against K
+  The widths of the clamp and the drain switch barely move S21 at 1.25 but
+  the drain switch moves K at 0.75: from 56.5 to 15 um K rose from 1.011 to
+  1.026 (ss), while bypass S21 fell from -6.6 to -8.5 dB at ss, because the
+  Cout-L2 tank at rfout then has the switch's resistance in it. 42 um
+  leaves bypass S21 at -6.8 dB (ss) and gives K about 0.002. Cp went to
+  4.7 um and Cc to 26.6 um, and the core was drawn and extracted with
+  them before the last search.
+  Result: a search of the twelve network and DC-block values on that
+  extraction met every row at every corner, with the least margins S21 at
+  1.25 of 8.209 dB (sf) and 8.215 dB (ss), K at 0.75 of 1.001 (ss), S11 at
+  0.75 of -7.03 dB (ss) and x of 0.892 (ss). Rd went from 4.9 to
+  4.7 kohm. The bound rows keep their limits with about 0.01 dB of room,
+  the room that the plan's probe found before the switch cell's own
+  layout.
+
+Weak pull-up of the OTA output
+  A 2 um pull-up on the OTA output left gp 59 mV under vdd at tt in
+  bypass. With the tail off, the pulled-up output drove Min2 backwards into
+  the tail and Min1 into the mirror diode, because Min2's gate sat at the
+  reference, 0.4 vdd. An 8 um pull-up held gp within 17 mV, but the same
+  path then drew 68 uA, and bypass power was 0.220 mW at tt against the
+  0.2 mW row. Fix: Mrefoff lifts the reference input to vdd in power-down,
+  so Min2 cannot conduct. Bypass power fell to 0.160 mW at tt (schematic
+  core, ``signoff sim --schematic`` of bypass).
+
+Isolation measured as loading
+  The first isolation deck compared the amplifier with the path against the
+  amplifier without it, and read 11 dB against the 20 dB row at every
+  corner. The difference was the path's loading of both ports, which moves
+  the amplifier's own S12, not what passes through the path: with the
+  path's midpoint held at vss by the bench, the figure did not move. The
+  deck now compares the amplifier as used with the same amplifier whose
+  path midpoint the bench holds at vss, and records the loading apart
+  (s12_loading_db).
+
+Off capacitance of the power-down switches
+  Magic gives the clamp's and the drain switch's fingers back with
+  pre_layout=0, which drops the kit's estimate of their cells' own overlap
+  and fringe capacitance. penrix/merge_rf.py gives every plain MOS device
+  with a drain or source on gn or out pre_layout=1, as the merged pair
+  keeps it, so their off capacitance loads gn and out in full.

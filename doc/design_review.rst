@@ -188,9 +188,106 @@ run still to come is also listed in signoff/pending.
        s21_ripple and s21_ripple_high), and sparam prints k_s21_product and the pair's
        capacitance at each value (doc/design_notes.rst).
 
-DR18, DR19, DR20 and DR22 cover the gain-step bypass and its sequencer,
-which are not built yet. Their covering runs come with those parts, and
-signoff/pending lists the parts.
+The gain-step bypass is covered by the findings below. DR20 (the
+sequencer's settle count) and DR25 (the bypass path's own extraction) come
+with the sequencer and the drawn bypass path, which signoff/pending lists;
+the wake bench below measures the time that DR20 sizes the count on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - DR18
+     - An off series switch of 20 to 60 fF from rfin to rfout adds to the
+       amplifier's S12 and cuts K by 25 to 50% at ss with less of the
+       pair's in-cell capacitance. Both paths on at once can oscillate.
+     - serious
+     - Series-shunt switches in bypass_switch, the midpoint shunt on in
+       amplify, each series switch with its own gate feed.
+     - Every amplify row of sparam, noise, twotone and function runs with
+       bypass_switch attached and off, at every corner in CI. Own row
+       isolation (isolation bench, 1 to 10 GHz) at every corner. The
+       break-before-make check comes with the mode-switch bench
+       (signoff/pending, mode_switch).
+   * - DR19
+     - In bypass at +3 dBm the Cdc-L1-gn branch rings near 6 GHz, gn swings
+       0.6 to 1.0 V about 0 V and the off pair conducts on the peaks.
+     - serious
+     - An NMOS clamp from gn to vss, on while core_en is low, with Cp cut
+       by about its off capacitance.
+     - bypass prints the off pair's peak vgs and vsg against their
+       thresholds at +3 dBm, own rows off_pair_vgs and off_pair_vsg at
+       every corner in CI.
+   * - DR22
+     - The mode-switch bench with a carrier costs about 5 x 10^4 CPU s at
+       five corners.
+     - serious
+     - In CI the transitions run without a carrier, with tone windows.
+     - Comes with the mode-switch bench (signoff/pending, mode_switch).
+   * - DR23
+     - The bound's S21 row was to fall from 8.2 to 8.0 dB with the path
+       attached, an easing of a row that the release met.
+     - serious
+     - Every row keeps its limit with the path attached and off. The
+       networks absorb the path's off capacitance.
+     - Every row of the release in CI with the path attached, at its
+       present limit, and make crossings rerun (doc/crossings.rst).
+   * - DR24
+     - With the pair off nothing sets out, and Cout steps rfout's swing up
+       onto it, so a junction of the off pair forward-biases.
+     - serious
+     - An NMOS drain switch from out to vss, on while core_en is low.
+     - bypass prints out's, gn's and sn's excursion beyond the rails at
+       +3 dBm, own row off_pair_junction at every corner in CI.
+   * - DR26
+     - The amplifier's own Q-10 networks load both ports with loss in
+       bypass, and a plain series-shunt path missed the bypass S21 at
+       3.1 GHz at every corner.
+     - serious
+     - The drain switch turns rfout into a Cout-L2 tank, the gn clamp
+       holds the input branch, and both networks and the path were tuned
+       for both modes.
+     - Own rows bypass_s21_low, bypass_s21_high and bypass_s11 (sparam at
+       bypass=1) at every corner in CI. The split of the bypass loss at
+       3.1, 4 and 4.85 GHz is in doc/design_notes.rst.
+   * - DR27
+     - A -6 dB bypass floor needed a 5 ohm clamp and 400 um switches, which
+       left the bound's S21 row under its limit.
+     - serious
+     - The bypass S21 floor is -7 dB, with -6 dB as the design target.
+     - Own row bypass_s21_low at every corner in CI, and the pair of runs
+       with and without the path at tt in doc/design_notes.rst.
+   * - DR28
+     - An off path 20 dB under the amplifier's S12 at 20 GHz needs a shunt
+       switch of about 3 mm, which breaks the bypass match.
+     - minor
+     - The isolation ratio is taken from 1 to 10 GHz, both figures from one
+       deck. From 0.1 to 20 GHz K, delta and the bound rows with the path
+       attached are the gate.
+     - Own row isolation at every corner in CI.
+   * - DR29
+     - The bypass benches add about 30 CPU minutes to a sign-off that had
+       10 to spare.
+     - serious
+     - The bypass transients of a corner share one deck, start-up and the
+       transistor two-tone are shorter, and the README gives a per-bench
+       CPU table from the clean-clone run.
+     - The clean-clone .ci/run, which prints its wall and CPU time and the
+       table (scripts/bench_cpu.py).
+   * - DR30
+     - One two-tone level leaves the slope check without its second level,
+       and the model's floor run has no model of the bypass.
+     - minor
+     - The bypass two-tone at two levels, and its floor from the same deck
+       with the switches, the clamp and the drain switch as linear
+       resistors and capacitors at their operating point.
+     - Own rows bypass_im3_slope and bypass_floor at every corner in CI.
+       The two windows of the mode-switch deck come with that bench.
 
 Second review
 -------------
@@ -457,3 +554,71 @@ truth, with the cases below.
        two, at a 1.25 ps step, which moved no figure by more than 0.013 dB
        (doc/design_notes.rst, two-tone run time).
      - The clean-clone .ci/run, with its wall time in the README.
+
+Review of the release for the bypass
+------------------------------------
+
+A review of the release, made before the gain-step bypass was built, found
+the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R5.1
+     - A clean-clone CI took 25 min 11 s and 167 CPU minutes on a slower
+       machine, half of the sign-off's CPU time in the 25 transistor
+       two-tones and a quarter in the 30 start-up transients, before the
+       bypass adds its benches.
+     - serious
+     - .ci/run prints its wall and CPU time. Start-up runs 24 us instead of
+       31 us, which keeps its fail-safe above the 20 us rows. Every
+       transistor two-tone settles 5 ns instead of 10 ns and still records
+       two periods. The bypass transients of a corner share one deck, two
+       amplifiers and a linear stand-in in one transient. No row left CI.
+     - The clean-clone .ci/run, with its wall and CPU time and the
+       per-bench table of scripts/bench_cpu.py in the README.
+   * - R5.2
+     - The bypass path loads both ports where the bound rows have the least
+       room (K 1.013 at 0.75, S21 8.29 dB at 1.25, ss).
+     - serious
+     - Every row keeps its limit with the path attached and off. The
+       switches were cut to 193.5 um (series) and 104 um (shunt), and the
+       networks, Cp and the path were searched together on the extracted
+       core (doc/design_notes.rst, gain-step bypass).
+     - Every row of the release in CI with the path attached, and make
+       crossings rerun (doc/crossings.rst).
+   * - R5.3
+     - With the pair off, the shared drain floats in bypass, and Cout steps
+       rfout's swing up onto it.
+     - serious
+     - The drain switch holds out at vss while core_en is low.
+     - bypass prints out's, gn's and sn's peak excursion beyond the rails
+       and the pair's peak vgs and vsg at +3 dBm, own rows
+       off_pair_junction, off_pair_vgs and off_pair_vsg at every corner.
+   * - R5.4
+     - NF rose by 0.30 dB at tt and 0.44 dB at the worst corner over the
+       release before, while the design notes gave the wider fingers
+       0.02 dB.
+     - minor
+     - The noise bench writes each source's contribution at 4 GHz, and
+       penrix/noise_shares.py prints the shares of the pair's gate
+       resistance and channel, Rd, the coils and the bypass path. The
+       budget lists them at tt and the worst corner. The design note says
+       what its 0.02 dB compared.
+     - noise at every corner in CI (its post log), make budget
+       (doc/error_budget.rst), tests/test_noise_shares.py and
+       tests/test_budget.py.
+   * - R5.5
+     - The IIP3 budget gave the drain terms 4.41 dB at tt, more than the
+       pair's second-order products, so the output match's load sets the
+       linearity more than the core's cubic does.
+     - minor
+     - The trade of IIP3 and S21 against the load seen by the drain is
+       recorded for two lower loads and one higher.
+     - Three runs of the model bench at tt, in doc/design_notes.rst.

@@ -62,6 +62,7 @@ module lna_core_model(gn, sn, gp, out, vdd, vss);
     parameter real cfeed_p = 0.0;
     parameter real cgp = 0.0;
     parameter real cgg = 0.0;
+    parameter real cgo = 0.0;
     parameter real cout = 0.0;
     parameter real csn = 0.0;
     parameter real cdd = 1e-12 from (0:inf);
@@ -146,6 +147,7 @@ module lna_core_model(gn, sn, gp, out, vdd, vss);
         // shunts and decoupling
         I(gp, vss) <+ cgp*ddt(V(gp, vss));
         I(gn, gp) <+ cgg*ddt(V(gn, gp));
+        I(gn, out) <+ cgo*ddt(V(gn, out));
         I(out, vss) <+ cout*ddt(V(out, vss));
 
         // drain loss to the substrate, which rises with frequency

@@ -97,7 +97,7 @@ CARD_KEYS = {
     "i0", "vgs0_n", "vds0_n", "vsb0_n", "vsg0_p", "vsd0_p", "vfeed_n", "vfeed_p",
     "rg_n", "cgs_n", "cgd_n", "cds_n", "tau_n", "gmb_n", "taub_n",
     "rg_p", "cgs_p", "cgd_p", "cds_p", "tau_p",
-    "gfeed_n", "cfeed_n", "gfeed_p", "cfeed_p", "cgp", "cgg", "cout", "csn", "cdd", "rdd", "cdd2", "rdd2", "gdd", "csub", "rsub",
+    "gfeed_n", "cfeed_n", "gfeed_p", "cfeed_p", "cgp", "cgg", "cgo", "cout", "csn", "cdd", "rdd", "cdd2", "rdd2", "gdd", "csub", "rsub",
     "sid_n", "sid_p", "sfeed_n", "sfeed_p",
 } | {f"{term}_{side}" for term in model_fit.TAYLOR_TERMS for side in ("n", "p")}
 

@@ -42,6 +42,7 @@ LINEAR_PARAMETERS = (
     ("cfeed_p", 10e-15, True),
     ("cgp", 10e-15, True),
     ("cgg", 0.0, False),
+    ("cgo", 2e-15, True),
     ("cds_n", 10e-15, True),
     ("cds_p", 10e-15, True),
     ("cout", 10e-15, True),
@@ -97,6 +98,8 @@ def admittance(values, dc, omega):
     _branch(full, GP, VDD, v["gfeed_p"] + s * v["cfeed_p"])
     _branch(full, GP, None, s * v["cgp"])
     _branch(full, GN, GP, s * v["cgg"])
+    # wiring from the gate feed to the drain, outside mn's gate resistance
+    _branch(full, GN, OUT, s * v["cgo"])
     _branch(full, OUT, SN, s * v["cds_n"])
     _branch(full, OUT, VDD, s * v["cds_p"])
     _branch(full, OUT, None, s * v["cout"])

@@ -22,6 +22,8 @@ BENCHES = [
     ("servo", "servo_loop"),
     ("servo", "startup"),
     ("decap", "supply"),
+    ("power-down", "wake"),
+    ("bypass path", "isolation"),
 ]
 
 

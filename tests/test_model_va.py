@@ -19,7 +19,7 @@ def parameters():
     values = {name: start for name, start, _ in model_fit.LINEAR_PARAMETERS}
     values.update(rg_n=35.0, cgs_n=62e-15, cgd_n=32e-15, tau_n=0.7e-12, gmb_n=4.2e-3, taub_n=8e-12,
                   rg_p=30.0, cgs_p=103e-15, cgd_p=87e-15, tau_p=0.4e-12, gfeed_n=3.7e-5,
-                  gfeed_p=3.0e-4, cds_n=47e-15, cds_p=107e-15, cout=20e-15, cgg=2e-15,
+                  gfeed_p=3.0e-4, cds_n=47e-15, cds_p=107e-15, cout=20e-15, cgg=2e-15, cgo=4e-15,
                   cdd=100e-12, rdd=2.0, cdd2=32e-12, rdd2=0.3, csub=29e-15, rsub=820.0)
     dc = {"g1_n": 0.0358, "gd1_n": 0.0021, "g1_p": 0.0375, "gd1_p": 0.0029}
     values.update(dc)
