@@ -18,13 +18,13 @@ through an rppd feed, and a five-transistor OTA servo drives Mp's gate to
 hold the shared drain at vdd/2. The drawn core (lna_core) holds the pair,
 the bias, the servo and the decoupling. The coils stay outside it.
 
-Every figure on this page comes from one ``make signoff`` run at commit
-4861168 on 2026-12-24 (``signoff run signoff/penrix.toml``, every spec item
-passed), unless the row names another run. The amplifier's rows run on the project's
-extraction of the drawn lna_core inside penrix_lna, with the input and
-output networks and the coils as schematics. Rows marked model run on the
-core's Verilog-A model fitted from the extracted core of the same corner or
-mismatch sample.
+Every figure on this page comes from the clean-clone CI run at commit
+CIHASH on 2026-12-24 (``signoff run`` of both configurations, every spec
+item passed), unless the row names another run. The amplifier's rows run on
+the project's extraction of the drawn lna_core inside penrix_lna, with the
+input and output networks, the coils and the bypass path as schematics.
+Rows marked model run on the core's Verilog-A model fitted from the
+extracted core of the same corner or mismatch sample.
 
 Ports
 -----
@@ -50,8 +50,14 @@ Ports
    * - iref
      - input
      - 100 uA sunk into the IP, modelled with 1 Mohm in parallel
+   * - byp_on
+     - input
+     - high (vdd) selects the gain-step bypass path
+   * - core_en
+     - input
+     - high (vdd) powers the core, low powers it down
 
-The drawn core lna_core has the ports gn, sn, gp, out, iref, vdd and vss.
+The drawn core lna_core has the ports gn, sn, gp, out, iref, vdd, vss and core_en.
 gn, sn and out connect to the input and output networks, and gp is brought
 out so that the pair can be swept and its gate admittance measured.
 
@@ -248,14 +254,112 @@ the transistor two-tone within 0.18 dB at tt and 0.09 dB at ss.
      - 3.28 against 3.33 dB
      - +4.08 against +3.90 dBm
 
+Gain-step bypass
+----------------
+
+The two controls set the mode. The sequencer of the next release drives
+them; until then the benches drive them at the supply's logic levels
+through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - byp_on
+     - core_en
+     - Mode
+   * - low
+     - high
+     - amplify
+   * - high
+     - low
+     - bypass, core powered down
+   * - low
+     - low
+     - off, core powered down and path open
+   * - high
+     - high
+     - not allowed: both paths on at once can oscillate near the gain peak
+
+In bypass, rfin reaches rfout through DC blocks of 5.7 and 3.6 pF and two
+series NMOS switches of 193.5 um, whose midpoint a 104 um shunt grounds in
+amplify. Each switch gate has its own 20 kohm feed, so it follows its
+channel at RF. The core is powered down: iref is dumped to vss, the OTA's
+tail, output and reference input are pulled to vdd, a 32.2 um clamp holds
+gn and a 42 um switch holds the shared drain at vss, so that Cout and L2
+form a tank at rfout. The figures below are from the extracted core with
+the schematic bypass path and its estimated wire loads, same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+   * - S21, 3.1 to 4.85 GHz
+     - -7 to -1 dB (design target -6 dB)
+     - -5.83 to -5.06 dB
+     - -6.79 dB (ss), -4.27 dB (ff)
+   * - S11, 3.1 to 4.85 GHz
+     - at most -7 dB
+     - -8.20 dB
+     - -7.88 dB (ff)
+   * - K, 0.1 to 20 GHz
+     - above 1
+     - 1.365
+     - 1.247 (ff)
+   * - IIP3, transistor two-tone at -10 and -16 dBm
+     - +15 dBm at tt, +12 dBm
+     - +24.36 dBm
+     - +19.66 dBm (ss)
+   * - gain at +3 dBm against small signal
+     - within 1 dB
+     - 0.05 dB
+     - 0.13 dB (ss)
+   * - off Mn's peak vgs under threshold at +3 dBm
+     - at least 100 mV
+     - 293 mV
+     - 249 mV (sf)
+   * - off Mp's peak vsg under threshold at +3 dBm
+     - at least 100 mV
+     - 345 mV
+     - 258 mV (sf)
+   * - junction forward bias on out, gn, sn at +3 dBm
+     - at most 300 mV
+     - 101 mV
+     - 122 mV (ss)
+   * - supply power, iref included
+     - at most 0.2 mW at tt
+     - 0.161 mW
+     -
+   * - wake from power-down to within 2% of vdd/2
+     - at most 13 us
+     - 4.99 us
+     - 8.33 us (ss)
+   * - isolation of the off path under the amplifier's S12, 1 to 10 GHz
+     - at least 20 dB
+     - 36.5 dB
+     - 34.4 dB (ss)
+
+The gain step from amplify to bypass is about 15 dB at tt. Of the bypass
+loss, the amplifier's own networks take most: the bypass_split bench at ss
+on the schematic core gave 5.3 to 5.8 dB for the networks against 1.4 to
+1.5 dB for the path between 50 ohm ports, of which 0.6 dB is its mismatch
+(doc/design_notes.rst). The bypass power is the bench's 100 uA reference
+from vdd, dumped to vss, and the servo's reference divider. The wake is
+slower than the cold start-up, because the OTA output starts at vdd. In
+amplify, the off path, the clamp and the drain switch cost 0.01 dB of the
+S21 peak and 0.06 dB of NF at tt against the same networks without them.
+
 Start-up and the servo
 ----------------------
 
-The servo holds the shared drain at vdd/2 with a crossover of 0.54 to
-1.51 MHz. Its phase margin is at least 58.0 deg and its gain margin at least
-24.6 dB (ff). From the end of a supply ramp the drain settles within 2% of
-vdd around vdd/2 in at most 4.74 us (ss), and in at most 9.34 us (ss) when
-the reference current arrives 5 us after the ramp.
+The servo holds the shared drain at vdd/2 with a crossover of 0.52 to
+1.47 MHz. Its phase margin is at least 58.2 deg and its gain margin at least
+24.8 dB (ff). From the end of a supply ramp the drain settles within 2% of
+vdd around vdd/2 in at most 5.24 us (ss), and in at most 9.70 us (ss) when
+the reference current arrives 5 us after the ramp. From power-down with the
+supply up it settles in at most 8.33 us (ss, wake bench).
 
 .. image:: plots/startup.png
 
@@ -278,11 +382,11 @@ Application notes
   drawn core. Coils of lower Q lower S21 and raise NF, mostly through L1 and
   Lin, which carry 31% of the excess noise at tt.
 - The benches feed vdd through 0.5 ohm and 1 nH. The core's damped
-  decoupling keeps the supply impedance at most 1.24 ohm in band and 5.01
+  decoupling keeps the supply impedance at most 1.24 ohm in band and 5.03
   ohm up to 20 GHz with that feed. A supply with more inductance needs its
   own decoupling at the IP.
-- The reference current sets the core current at 62 times iref (6.26 mA at
-  tt, from -3.3% to +4.2% of that ratio over the corners). The servo starts
+- The reference current sets the core current at 62 times iref (6.27 mA at
+  tt, from -3.2% to +4.5% of that ratio over the corners). The servo starts
   only once iref is present.
 - IIP3 figures are referred to the available source power per tone of a
   50 ohm source, not to the power delivered into the amplifier's input.
@@ -290,5 +394,7 @@ Application notes
   capacitance. A layout of the pair whose in-cell capacitance differs from
   that estimate by more than 25% either way is outside the bound that was
   run (see In-device capacitance).
-- The release holds no logic. The gain-step bypass and its control come
-  with the next release.
+- The release holds no logic. byp_on and core_en must never be high
+  together; the sequencer of the next release breaks before it makes.
+- The bypass path is a schematic with estimated wire loads until it is
+  drawn.

@@ -714,3 +714,55 @@ Off capacitance of the power-down switches
   and fringe capacitance. penrix/merge_rf.py gives every plain MOS device
   with a drain or source on gn or out pre_layout=1, as the merged pair
   keeps it, so their off capacitance loads gn and out in full.
+
+Model S11 against the extracted core
+  With the bypass parts in place, model_s11 read 0.335 dB at tt against its
+  0.3 dB row, with S11 at 4.85 GHz at -15.5 dB on the transistors and
+  -15.8 dB on the model. The fitted admittance missed the reverse element
+  from gn to out by 5 to 7% over 2 to 6 GHz: the layout's wiring from the
+  gate feed to the drain (4.0 fF, up from 2.4 fF with the clamp beside the
+  feed) sits outside Mn's gate resistance, where the model had no branch.
+  Fix: the model carries a capacitance cgo from gn to out, fitted with the
+  rest. The gn-to-out error fell to 1 to 6%, and ``signoff sim`` of
+  agreement at tt gave model_s11 of 0.129 dB and model_s21 of 0.052 dB.
+
+The path's cost in amplify
+  The pair of runs at tt took the sparam and noise decks of the ``make
+  signoff`` run at commit 7d8ffe7 once as they are and once with the
+  bypass_switch instance and the clamp's and drain switch's fingers taken
+  out of copies of the netlists, the networks unchanged. S21 from 3.1 to
+  4.85 GHz read 8.97 to 9.87 dB without them and 9.17 to 9.86 dB with
+  them, S11 at most -9.84 against -9.61 dB, K 1.075 against 1.079, and NF
+  3.21 against 3.27 dB. The path costs 0.01 dB of the S21 peak and 0.06 dB
+  of NF. Its band minimum is 0.20 dB higher with it, because the networks
+  were tuned with its capacitance in place.
+
+Noise contributors
+  The noise bench's shares of the amplifier's own output noise at 4 GHz,
+  on the extracted core at commit 7d8ffe7 before the last network search,
+  were at tt: the input coils 30.6%, Mp's channel 19.0%, Mn's gate
+  resistance 17.1%, Mp's gate resistance 13.6%, Mn's channel 5.1%, the
+  output coils 2.3%, the bypass path 0.3% and Rd 0.16%; at ss 29.0%, 21.2%,
+  16.3%, 13.2%, 6.7%, 2.5%, 0.3% and 0.17%. The pair's gate resistance,
+  which the wider fingers raised, is about 30% of the noise, and Rd's share
+  is too small for its halving to explain the release's NF rise.
+
+CI time
+  ``signoff sim`` runs of one bench at a time, before and after, on an
+  approximate extraction of the core:
+
+  - startup runs 24 us of transient instead of 31 us. A drain that never
+    settles then prints 23 us, still above the 20 us rows (tried with
+    iref 30 us late). settle_us, pdc_mw, ota_gain_db and both gp margins
+    did not move at tt and ss, and drain_error_mv moved by at most
+    0.0004 mV, except in the late-reference run at ss, where it moved by
+    6.8 uV (-8.5%) on a figure that no row reads.
+  - Every transistor two-tone drops 5 ns instead of 10 ns before its two
+    recorded periods. iip3_dbm moved by at most 0.008 dB, im3_slope by
+    0.001 and drain_room by under 0.01 mV at every corner; a 2.5 ns drop
+    moved IIP3 by up to 0.4 dB. A run costs about 16% less.
+  - The bypass deck runs its two-tone pair at both levels and then its
+    4 GHz tone at both levels in one 27 ns transient of two amplifiers,
+    with the linear stand-in alongside. On the extraction it costs about
+    200 to 220 CPU s a corner, most of it in the decoupling fingers of the
+    two extracted cores.
