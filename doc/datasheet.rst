@@ -19,7 +19,7 @@ hold the shared drain at vdd/2. The drawn core (lna_core) holds the pair,
 the bias, the servo and the decoupling. The coils stay outside it.
 
 Every figure on this page comes from the clean-clone CI run at commit
-CIHASH on 2026-12-24 (``signoff run`` of both configurations, every spec
+fc9f43d on 2026-12-24 (``signoff run`` of both configurations, every spec
 item passed), unless the row names another run. The amplifier's rows run on
 the project's extraction of the drawn lna_core inside penrix_lna, with the
 input and output networks, the coils and the bypass path as schematics.
@@ -136,40 +136,40 @@ at 0.75, 82.8 and 68.1 fF at 1, and 90.4 and 74.1 fF at 1.25.
      - Greatest
      - Bound
    * - K, 0.1 to 20 GHz, pre_layout 0.75
-     - 1.013 (ss)
-     - 1.017
-     - 1.041 (fs)
+     - 1.001 (ss)
+     - 1.013
+     - 1.041 (ff)
      - at least 1.0
    * - S11, 3.1 to 4.85 GHz, pre_layout 0.75
-     - -9.88 dB (fs)
-     - -9.20 dB
-     - -7.23 dB (ss)
+     - -9.66 dB (ff)
+     - -8.89 dB
+     - -7.03 dB (ss)
      - at most -7 dB
    * - S21, 3.1 to 4.85 GHz, pre_layout 1.25
-     - 8.29 dB (ss)
-     - 8.77 dB
-     - 9.04 dB (ff)
+     - 8.21 dB (sf)
+     - 8.66 dB
+     - 8.88 dB (ff)
      - at least 8.2 dB
    * - NF at 4 GHz, pre_layout 1.25
-     - 2.74 dB (ff)
-     - 3.37 dB
-     - 4.00 dB (ss)
+     - 2.68 dB (ff)
+     - 3.31 dB
+     - 3.92 dB (ss)
      - at most 5 dB
    * - S21 ripple, pre_layout 1 and 1.25
-     - 0.64 dB (ss, 1.25)
-     - 0.71 and 0.92 dB
-     - 1.09 dB (ff, 1.25)
+     - 0.51 dB (ss, 1.25)
+     - 0.69 and 0.82 dB
+     - 1.04 dB (ff, 1.25)
      - at most 1.2 dB
 
-Two further cases are records, not rows (``signoff sim`` of sparam and noise
-at the same commit). With pre_layout=0 on the merged pair, which is
+Two further cases are records of the release before the bypass, not rows,
+and were not rerun on this release. With pre_layout=0 on the merged pair, which is
 signoff's own convention for Magic's devices, K falls to 0.837 to 0.862 and
 S11 rises to -5.09 dB (ss). Magic's finger form, every finger its own
 device, gives 9.21 to 10.75 dB of S21, S11 up to -5.99 dB and K of 0.847 to
-0.872. doc/design_notes.rst has the whole sweep from 0 to 1.5. The bound
-rows are not held at two crossings of passives against transistors (K 0.989
-at 0.75 at ff with wcs passives, S21 7.94 dB at 1.25 at ss with bcs
-passives, doc/crossings.rst), which signoff/pending lists.
+0.872. doc/design_notes.rst has the whole sweep from 0 to 1.5. At the
+crossings outside CI (doc/crossings.rst) the bound rows, S21 and its
+ripple, core_ratio and the bypass S11 miss in the cases that
+signoff/pending lists.
 
 Linearity and the model
 -----------------------
@@ -194,26 +194,30 @@ fits the model, and runs the two-tone of the amplifier on it.
      - Result
      - Bound
    * - IIP3, model against the transistor two-tone of the extracted amplifier
-     - +4.08 against +3.90 dBm, 0.18 dB apart
+     - +4.09 against +3.88 dBm, 0.21 dB apart
      - at most 2 dB
    * - S21 of the model amplifier against the extracted amplifier at 3.1, 4 and 4.85 GHz
-     - 0.02 dB
+     - 0.05 dB
      - at most 0.3 dB
    * - S11, same frequencies
-     - 0.11 dB
+     - 0.13 dB
      - at most 0.3 dB
    * - IM3 of the model with every second- and third-order term at zero
-     - -189.0 dBm, 99.5 dB under the real run at -30 dBm per tone
+     - -128.0 dBm, 38.4 dB under the real run at -30 dBm per tone; the off
+       bypass path's junctions stay in that run, so this is their IM3 more
+       than the solver's floor
      - at least 30 dB under
    * - second-order products at 200 MHz and 8 GHz, model less transistors
-     - -0.3 dB and -0.3 dB
+     - -0.4 dB and -0.3 dB
      - printed
    * - rms error of the admittance fit, relative to the diagonal
-     - 0.08%
+     - 0.13%
      - printed
 
-The same comparison at ss and sf, run by ``make sweeps`` (doc/sweeps.rst),
-puts the model 0.09 dB and 0.12 dB from the transistors.
+The same comparison at ss and sf, run by ``make sweeps`` (doc/sweeps.rst)
+on the release before the bypass, put the model 0.09 dB and 0.12 dB from
+the transistors; it has not been rerun on this release, and neither have
+the long sweeps below.
 
 .. image:: plots/twotone.png
 
@@ -229,8 +233,12 @@ Error budget
 
 doc/error_budget.rst splits NF and IIP3 at 4 GHz among the input network,
 the core and the output network at tt and ss, from the model bench's records
-of the same run. NF closes on the noise bench within 0.05 dB and IIP3 on
-the transistor two-tone within 0.18 dB at tt and 0.09 dB at ss.
+of the same run. NF closes on the noise bench within 0.06 dB and IIP3 on
+the transistor two-tone within 0.21 dB at tt and 0.12 dB at ss. The
+noise bench's shares by contributor at 4 GHz are listed beside the stages:
+at tt the coils of the input network hold 29.0%, Mn's and Mp's gate
+resistance 17.8% and 13.8%, their channels 5.4% and 18.9%, Rd 0.21% and
+the off bypass path 0.33%.
 
 .. list-table::
    :header-rows: 1
@@ -239,20 +247,20 @@ the transistor two-tone within 0.18 dB at tt and 0.09 dB at ss.
      - NF
      - IIP3
    * - input network
-     - 1.29 dB, 31% of the excess noise
-     - +1.81 dB (the gate sees 0.81 of the source emf)
+     - 1.21 dB, 29% of the excess noise
+     - +1.66 dB (the gate sees 0.83 of the source emf)
    * - core, cubic of the pair
-     - 67% of the excess noise
-     - +8.14 dBm at the gate
+     - 68% of the excess noise
+     - +8.23 dBm at the gate
    * - core, second-order products of the pair
      -
-     - -1.46 dB
+     - -1.38 dB
    * - output match, through the drain swing
-     - 2% of the excess noise
+     - 3% of the excess noise
      - -4.41 dB
    * - sum against the bench
-     - 3.28 against 3.33 dB
-     - +4.08 against +3.90 dBm
+     - 3.20 against 3.27 dB
+     - +4.09 against +3.88 dBm
 
 Gain-step bypass
 ----------------
@@ -380,7 +388,7 @@ Application notes
 
 - The coils are lumped models with a Q of 10 at 4 GHz and stay outside the
   drawn core. Coils of lower Q lower S21 and raise NF, mostly through L1 and
-  Lin, which carry 31% of the excess noise at tt.
+  Lin, which carry 29% of the excess noise at tt.
 - The benches feed vdd through 0.5 ohm and 1 nH. The core's damped
   decoupling keeps the supply impedance at most 1.24 ohm in band and 5.03
   ohm up to 20 GHz with that feed. A supply with more inductance needs its

@@ -761,8 +761,72 @@ CI time
     recorded periods. iip3_dbm moved by at most 0.008 dB, im3_slope by
     0.001 and drain_room by under 0.01 mV at every corner; a 2.5 ns drop
     moved IIP3 by up to 0.4 dB. A run costs about 16% less.
+  - The function bench settles 8 ns instead of 20 ns before its 40
+    periods; gain_db agreed to 0.0001 dB at every corner, and a run costs
+    about half.
   - The bypass deck runs its two-tone pair at both levels and then its
     4 GHz tone at both levels in one 27 ns transient of two amplifiers,
     with the linear stand-in alongside. On the extraction it costs about
     200 to 220 CPU s a corner, most of it in the decoupling fingers of the
     two extracted cores.
+
+Drain load against linearity
+  One run each at tt of zin, sparam and the model bench on copies of the
+  project at commit fc9f43d, with only L2 changed, which sets the load
+  that the output match presents to the drain (the model's IIP3 on the
+  core fitted from that copy's own core_dc and core_ac):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - L2
+       - load seen by the drain
+       - S21, 3.1 to 4.85 GHz
+       - model IIP3
+       - x
+     * - 1.45 nH
+       - 21.8 ohm
+       - 8.51 to 9.21 dB
+       - +4.71 dBm
+       - 0.835
+     * - 1.60 nH
+       - 23.0 ohm
+       - 8.86 to 9.54 dB
+       - +4.39 dBm
+       - 0.832
+     * - 1.77 nH (the design)
+       - 24.5 ohm
+       - 9.17 to 9.86 dB
+       - +4.09 dBm
+       - 0.829
+     * - 2.00 nH
+       - 26.4 ohm
+       - 9.29 to 10.19 dB
+       - +3.76 dBm
+       - 0.819
+
+  About 0.3 dB of IIP3 goes for each 0.3 dB of S21 through the drain
+  load, so the drain terms trade nearly one for one with gain. The rows of
+  the detuned copies were not judged.
+
+Crossings of the bypass release
+  ``make crossings`` at commit fc9f43d ran sparam, noise, zin, twotone,
+  core_dc, headroom, servo_loop, startup, supply, wake and isolation at the
+  six crossings (doc/crossings.rst). The wake is slowest at ss cold,
+  10.09 us, under its 13 us row, which the sequencer's settle count is to
+  be sized on. Missed there: S21 at ff hot at 1.08 V (7.998 dB) and at ss
+  with bcs passives (7.57 dB) with their ripple, the bound rows at ss
+  cold, ff with wcs passives, ss with bcs passives, ff hot and fs hot,
+  the bypass S11 at ff with wcs passives (-6.68 dB), and core_ratio at ff
+  hot (-8.1%) and fs hot (-5.6%). On the release before, S21 and
+  core_ratio held at every crossing. The networks tuned for both modes have
+  less band at the passives' crossings, and the core_ratio miss at the hot
+  fast crossings is new with the power-down devices and not yet analysed.
+  Each case is listed in signoff/pending.
+
+Model floor with the bypass path
+  The agreement bench's floor run sets the model's second- and
+  third-order terms to zero, but the off bypass path stays in the model
+  amplifier as transistors, so its junctions make IM3 too. The floor read
+  -128.0 dBm at -30 dBm per tone, 38.4 dB under the real run (model_floor,
+  at least 30 dB), against -189.0 dBm on the release before.

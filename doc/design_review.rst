@@ -579,10 +579,12 @@ the cases below.
      - .ci/run prints its wall and CPU time. Start-up runs 24 us instead of
        31 us, which keeps its fail-safe above the 20 us rows. Every
        transistor two-tone settles 5 ns instead of 10 ns and still records
-       two periods. The bypass transients of a corner share one deck, two
-       amplifiers and a linear stand-in in one transient. No row left CI.
+       two periods, and the function bench settles 8 ns instead of 20 ns.
+       The bypass transients of a corner share one deck, two amplifiers and
+       a linear stand-in in one transient. No row left CI.
      - The clean-clone .ci/run, with its wall and CPU time and the
-       per-bench table of scripts/bench_cpu.py in the README.
+       per-bench table of scripts/bench_cpu.py in the README: 19.8 min and
+       111.1 CPU minutes at commit fc9f43d on 8 cores.
    * - R5.2
      - The bypass path loads both ports where the bound rows have the least
        room (K 1.013 at 0.75, S21 8.29 dB at 1.25, ss).

@@ -55,7 +55,7 @@ The sequencer that will drive them breaks before it makes (next release).
 ## Results
 
 The datasheet is doc/datasheet.rst. Every figure here comes from the
-clean-clone `.ci/run` at commit CIHASH (`signoff run` of both
+clean-clone `.ci/run` at commit fc9f43d (`signoff run` of both
 configurations), on the project's extraction of the drawn lna_core inside
 penrix_lna with its coils. The input and output networks and bypass_switch
 stay schematic, bypass_switch with its estimated wire loads. Model figures
@@ -194,6 +194,43 @@ This release holds no logic. bypass_switch is a schematic leaf with
 estimated wire loads; its layout, its own configuration and its extraction
 come next, then the sequencer with its OpenROAD flow and the mode-switch
 bench. signoff/pending lists them.
+
+## CI time
+
+A clean clone's `.ci/run` with an empty HOME, at commit fc9f43d on this
+8-core machine, exited 0 in 19.8 min of wall time (1185 s) and 111.1 CPU
+minutes (6666 s, user and system of every child process, as .ci/run prints
+them). It passed 243 tests and ended with SIGNOFF PASS for penrix_core
+(lock, lef, pex, lvs, drc, spec and faults, 7 passed) and SIGNOFF PASS for
+penrix (66 of 66 spec items, 6 of 6 faults). The run before the function
+bench was shortened, at commit cc7f718, took 21.3 min and 121.6 CPU
+minutes with the same verdicts.
+
+The table below is what .ci/run printed (scripts/bench_cpu.py). signoff
+records no CPU time for a run, so each figure is the wall time of a
+single-threaded ngspice run, from the creation of its logs to their last
+write, which is its CPU time when it has a core to itself and an upper bound
+otherwise. "faults" counts the reruns of the planted faults.
+
+| configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| penrix | agreement | 1 | 219 |  |  |  | 219 | 3.7 |
+| penrix | bypass | 5 | 1017 |  |  |  | 1017 | 17.0 |
+| penrix | core_dc | 30 | 19 |  | 64 | 18 | 101 | 1.7 |
+| penrix | function | 5 | 229 |  |  |  | 229 | 3.8 |
+| penrix | headroom | 5 | 10 |  |  |  | 10 | 0.2 |
+| penrix | isolation | 5 | 35 |  |  |  | 35 | 0.6 |
+| penrix | model | 30 | 231 |  | 411 | 275 | 917 | 15.3 |
+| penrix | noise | 15 | 14 | 13 |  | 13 | 40 | 0.7 |
+| penrix | servo_loop | 5 | 16 |  |  |  | 16 | 0.3 |
+| penrix | sparam | 30 | 23 | 49 |  | 8 | 79 | 1.3 |
+| penrix | startup | 35 | 189 | 210 | 675 | 97 | 1171 | 19.5 |
+| penrix | supply | 5 | 9 |  |  |  | 9 | 0.2 |
+| penrix | twotone | 25 | 895 |  | 1703 |  | 2597 | 43.3 |
+| penrix | wake | 5 | 42 |  |  |  | 42 | 0.7 |
+| penrix | zin | 5 | 19 |  |  |  | 19 | 0.3 |
+| penrix_core | core_startup | 5 | 54 |  |  |  | 54 | 0.9 |
+| all |  | 211 |  |  |  |  | 6554 | 109.2 |
 
 ## Commands
 
