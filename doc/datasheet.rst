@@ -351,9 +351,8 @@ the schematic bypass path and its estimated wire loads, same run.
 
 The gain step from amplify to bypass is about 15 dB at tt. Of the bypass
 loss, the amplifier's own networks take most: the bypass_split bench at ss
-on the schematic core gave 5.3 to 5.8 dB for the networks against 1.4 to
-1.5 dB for the path between 50 ohm ports, of which 0.6 dB is its mismatch
-(doc/design_notes.rst). The bypass power is the bench's 100 uA reference
+gave 4.8 to 5.4 dB for the networks against 1.4 to 1.5 dB for the path
+between 50 ohm ports, of which 0.6 dB is its mismatch (doc/design_notes.rst). The bypass power is the bench's 100 uA reference
 from vdd, dumped to vss, and the servo's reference divider. The wake is
 slower than the cold start-up, because the OTA output starts at vdd. In
 amplify, the off path, the clamp and the drain switch cost 0.01 dB of the

@@ -830,3 +830,37 @@ Model floor with the bypass path
   amplifier as transistors, so its junctions make IM3 too. The floor read
   -128.0 dBm at -30 dBm per tone, 38.4 dB under the real run (model_floor,
   at least 30 dB), against -189.0 dBm on the release before.
+
+Split of the bypass loss
+  ``signoff sim`` of bypass_split at commit fc9f43d, on the extracted core
+  with the schematic path, in dB at 3.1, 4 and 4.85 GHz. The path is
+  bypass_switch alone between 50 ohm ports, its mismatch is
+  10 log(1 - |S11|^2) there and the rest of its loss is dissipated; the
+  networks' share is the whole bypass S21 less the path's.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - bypass S21
+       - path
+       - of which mismatch
+       - networks
+     * - tt
+       - -5.83, -5.06, -5.66
+       - -1.24, -1.25, -1.30
+       - -0.61, -0.61, -0.65
+       - -4.59, -3.82, -4.36
+     * - ss
+       - -6.79, -6.20, -6.56
+       - -1.39, -1.42, -1.50
+       - -0.57, -0.58, -0.64
+       - -5.41, -4.78, -5.06
+     * - ff
+       - -5.39, -4.28, -4.76
+       - -1.20, -1.18, -1.22
+       - -0.67, -0.64, -0.66
+       - -4.18, -3.11, -3.55
+
+  The amplifier's own Q-10 networks take three quarters of the bypass
+  loss, as the plan's review expected, most of it at the low band edge.
