@@ -39,7 +39,7 @@ echo "ota_headroom_mv = $&ota_headroom_mv"
 
 if abs(drain_offset_mv) <= 30*supply_pin & ota_headroom_mv >= 50
   * 8 ns of settling, then 40 whole periods of the tone. Against 20 ns of
-  * settling, gain_db agreed to 0.0001 dB at every corner
+  * settling, gain_db agreed within 0.001 dB at every corner
   save v(rfout) v(tone)
   tran 1p 18n 8n 2p
   linearize v(rfout) v(tone)

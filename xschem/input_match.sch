@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lin 1.73 nH and cin 0.84 pF resonate near 4.2 GHz with the off bypass path's capacitance, and hold rfin at 0 V dc} 0 -220 0 0 0.25 0.25 {}
+T {lin 1.73 nH resonates near 4 GHz with cin 0.84 pF and the off bypass path's capacitance at rfin, and holds rfin at 0 V dc} 0 -220 0 0 0.25 0.25 {}
 T {cdc 3.4 pF blocks dc and takes part in the series resonance with l1 and the gate} 0 -190 0 0 0.25 0.25 {}
 T {l1 3.07 nH tunes out the gate reactance, which is mostly miller capacitance of both cgd} 0 -160 0 0 0.25 0.25 {}
 T {ls 0.48 nH degenerates mn and sets the ratio of its vgs to that of mp, which the g2 balance needs} 0 -130 0 0 0.25 0.25 {}
