@@ -204,7 +204,9 @@ them). It passed 243 tests and ended with SIGNOFF PASS for penrix_core
 (lock, lef, pex, lvs, drc, spec and faults, 7 passed) and SIGNOFF PASS for
 penrix (66 of 66 spec items, 6 of 6 faults). The run before the function
 bench was shortened, at commit cc7f718, took 21.3 min and 121.6 CPU
-minutes with the same verdicts.
+minutes, and the last clean-clone run, at commit 3deb711 after comment
+and document changes only, took 19.4 min and 110.8 CPU minutes, both with
+the same verdicts.
 
 The table below is what .ci/run printed (scripts/bench_cpu.py). signoff
 records no CPU time for a run, so each figure is the wall time of a
