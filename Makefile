@@ -31,19 +31,30 @@ build/model/lna_core.osdi: model/lna_core.va
 test: netlist model
 	python3 -m pytest -q tests
 
-# both configurations run whole; the second runs even when the first fails
+# the three configurations run whole; each runs even when one before it fails
 signoff: netlist model gds extract lef
 	status=0; \
 	signoff run signoff/penrix_core.toml || status=$$?; \
+	signoff run signoff/bypass_switch.toml || status=$$?; \
 	signoff run signoff/penrix.toml || status=$$?; \
 	exit $$status
 
-# magic's extraction of the drawn core, and the rf fingers merged back into mn and mp
-extract: build/extracted/lna_core_merged.spice
+# magic's extractions of the drawn blocks, the rf fingers merged back into mn and mp
+# and the switch fingers into the bypass path's three switches
+extract: build/extracted/lna_core_merged.spice build/extracted/bypass_switch_merged.spice
 
 build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_core.spice penrix/merge_rf.py
 	signoff extract signoff/penrix_core.toml lna_core -D merged=""
 	python3 -m penrix.merge_rf build/extracted/lna_core.spice $@
+
+build/extracted/bypass_switch_merged.spice: build/gds/bypass_switch.gds build/netlist/bypass_switch.spice \
+		penrix/merge_switch.py penrix/merge_rf.py
+	signoff extract signoff/bypass_switch.toml bypass_switch -D merged=""
+	python3 -m penrix.merge_switch build/extracted/bypass_switch.spice $@
+
+# the same merge without the switches' in-cell estimate, for the record at pre_layout=0
+build/extracted/bypass_switch_pl0.spice: build/extracted/bypass_switch_merged.spice
+	python3 -m penrix.merge_switch build/extracted/bypass_switch.spice $@ --pre-layout 0
 
 crossings: netlist gds extract
 	python3 scripts/crossings.py
@@ -69,17 +80,19 @@ CORE_PARTS := rf_pair bias_mirror servo decap power_down
 
 .PHONY: gds lef
 
-gds: build/gds/lna_core.gds
+DRAWN := lna_core bypass_switch
 
-build/gds/lna_core.gds: layout/lna_core.py
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/lna_core.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-# abstract of the drawn core for placement
-lef: build/lef/lna_core.lef
+# abstracts of the drawn blocks for placement
+lef: $(DRAWN:%=build/lef/%.lef)
 
-build/lef/lna_core.lef: build/gds/lna_core.gds layout/lna_core_lef.py
-	$(PYTHON_EXE) layout/lna_core_lef.py $< $@
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $< $@
 
 build/netlist/lna_core.spice: $(CORE_PARTS:%=build/netlist/%.spice) spice/lna_core.spice
 	cat $^ > $@
@@ -119,3 +132,19 @@ sweeps: netlist model extract
 
 datasheet:
 	python3 scripts/datasheet_table.py signoff/penrix.limits.toml $(RUN) doc/datasheet_table.rst
+
+# the bypass path's sparam and isolation on the merge without the switches' in-cell
+# estimate (pre_layout=0, as signoff's own extraction writes it), outside CI, for the
+# record in doc/design_notes.rst. sim exits non-zero when a row misses, and here the
+# rows are records, so the printed lines are what is kept
+PL0_RUNS := build/records/pre_layout_0
+
+.PHONY: switch_pre_layout_0
+
+switch_pre_layout_0: netlist model extract build/extracted/bypass_switch_pl0.spice
+	@mkdir -p $(PL0_RUNS)
+	-signoff sim signoff/penrix.toml sparam --corner tt,ss,ff,sf,fs -j 5 \
+		-D bypass_merged=build/extracted/bypass_switch_pl0.spice --out $(PL0_RUNS)/sparam > $(PL0_RUNS)/sparam.txt 2>&1
+	-signoff sim signoff/penrix.toml isolation --corner tt,ss,ff,sf,fs -j 5 \
+		-D bypass_merged=build/extracted/bypass_switch_pl0.spice --out $(PL0_RUNS)/isolation > $(PL0_RUNS)/isolation.txt 2>&1
+	grep -h '^row ' $(PL0_RUNS)/sparam.txt $(PL0_RUNS)/isolation.txt

@@ -864,3 +864,60 @@ Split of the bypass loss
 
   The amplifier's own Q-10 networks take three quarters of the bypass
   loss, as the plan's review expected, most of it at the low band edge.
+
+The drawn bypass path
+---------------------
+
+bypass_switch was drawn by layout/bypass_switch.py and the amplifier's rows
+moved from the schematic path with its estimated wire loads (100 fF in all)
+to the project's merge of its extraction, which keeps pre_layout=1 on the
+three switches. The searches below ran as those of the gain-step bypass, on
+copies of the sparam and zin decks that ``signoff sim`` wrote with the drawn
+path's extraction in their cells.spice, scored on the least margin to every
+sparam row and to x of at most 0.895.
+
+What the drawn path adds
+  Magic's netlist of the first drawing gave sw_in 41 fF and sw_out 28 fF to
+  vss, most of it the DC blocks' Metal5 bottom plates over the substrate,
+  and 24 fF from each of sw_in and sw_out to mid: the series switches' 0.16
+  um Metal1 source and drain strips run side by side over the whole 193.5
+  um of each switch, a coupling that the kit's in-cell estimate does not
+  hold. In amplify, with mid grounded by the shunt, both load the ports
+  through the DC blocks. rfin and rfout have 8.5 and 6.8 fF of their own.
+  The estimate had been 15, 20, 30, 20 and 15 fF.
+
+Attempt 1, the release's networks on the drawn path
+  With the channels fed from vss, as in the schematic, every row held
+  except S11 at 0.75: -6.67 dB at ss against -7 dB (``signoff sim`` of
+  sparam at five corners). K at 0.75 was 1.0005 (ss) and S21 at 1.25
+  8.224 dB (sf). A linearised trust-region search of the ten network values
+  (Lin, Cin, Cdc, L1, Ls, Ld, Cbyp, Cout, L2 and Rd) recovered S11, but
+  stalled with S21 at 1.25 at 8.185 dB (sf).
+  Cause: the added port capacitance narrows the band, and S21 at 4.85 GHz
+  at sf, S11 and K at 0.75 at ss bind together.
+
+Attempt 2, the core's and the path's sizes in the search
+  Cp, Cc, the clamp and the drain switch, and the path's switch widths were
+  added, scaled in copies of the extractions. The search's linear model
+  promised 0.035 dB of margin, but in three steps no run gave any, and the
+  best stayed at its start, 8.185 dB at sf. The worst margin is a minimum
+  over frequency and corner, which a linear model follows poorly.
+
+Attempt 3, channels fed from byp_off
+  The channel feeds Rbias_in and Rbias_out now run from byp_off, so the
+  switches' sources and drains sit at vdd in amplify and at vss in bypass.
+  The off switches' junctions on sw_in and sw_out are then reverse-biased
+  by vdd, which lowers their capacitance and keeps a large swing from
+  turning an off switch on; bypass is unchanged, since byp_off is low
+  there. With the attempt-1 networks, S11 at 0.75 gained 0.16 dB (ss), x
+  rose from 0.889 to 0.894 (ss) and S21 at 1.25 fell from 8.185 to
+  8.172 dB (sf). Taking a further 20 fF off sw_in and sw_out to vss in a
+  copy lowered it to 8.150 dB: the networks had absorbed that capacitance,
+  so less of it is not better by itself. A Nelder-Mead search of the networks, Cp, Cc and
+  both DC blocks from there ended at the values now drawn: S21 at 1.25 of
+  8.191 dB (sf) and 8.210 dB (ss), S11 at 0.75 of -7.01 dB (ss) and K at
+  0.75 of 1.003 (ss); Cp, Cc and the DC blocks stayed as they were.
+  Result: bound_s21_high misses by 0.009 dB at sf and is listed in
+  signoff/pending with this analysis. The release before met it at
+  8.209 dB on the estimated wire loads; the drawn path's own capacitance
+  takes that room.

@@ -189,9 +189,8 @@ run still to come is also listed in signoff/pending.
        capacitance at each value (doc/design_notes.rst).
 
 The gain-step bypass is covered by the findings below. DR20 (the
-sequencer's settle count) and DR25 (the bypass path's own extraction) come
-with the sequencer and the drawn bypass path, which signoff/pending lists;
-the wake bench below measures the time that DR20 sizes the count on.
+sequencer's settle count) comes with the sequencer, which signoff/pending
+lists; the wake bench below measures the time that DR20 sizes the count on.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +243,22 @@ the wake bench below measures the time that DR20 sizes the count on.
      - An NMOS drain switch from out to vss, on while core_en is low.
      - bypass prints out's, gn's and sn's excursion beyond the rails at
        +3 dBm, own row off_pair_junction at every corner in CI.
+   * - DR25
+     - signoff's extraction writes pre_layout=0 on every MOS device, which
+       drops the kit's in-cell overlap and fringe estimate that Magic does
+       not give back, so the off switches would look smaller than drawn:
+       better isolation and less loading of rfin and rfout.
+     - serious
+     - bypass_switch is drawn (layout/bypass_switch.py), and
+       penrix/merge_switch.py merges each switch's fingers from Magic's
+       netlist into one device with pre_layout=1, as the merged pair keeps
+       it. signoff/penrix.toml simulates that extraction
+       (build/extracted/bypass_switch_merged.spice) in every bench of both
+       modes.
+     - Every sparam, isolation, bypass and wake row at every corner in CI on
+       that extraction. ``make switch_pre_layout_0`` records the bypass S21
+       and S11 and the isolation at pre_layout=0 (doc/design_notes.rst, the
+       drawn bypass path). tests/test_merge_switch.py.
    * - DR26
      - The amplifier's own Q-10 networks load both ports with loss in
        bypass, and a plain series-shunt path missed the bypass S21 at
@@ -624,3 +639,17 @@ the cases below.
      - The trade of IIP3 and S21 against the load seen by the drain is
        recorded for two lower loads and one higher.
      - Three runs of the model bench at tt, in doc/design_notes.rst.
+   * - R5.6
+     - The amplifier's rows ran on the schematic bypass path with estimated
+       wire loads, and the drawn path's extraction by signoff would carry
+       pre_layout=0 on its switches (DR25).
+     - serious
+     - bypass_switch is drawn by its own script, with its own configuration
+       of kind analog (signoff/bypass_switch.toml: DRC, LVS, extraction, LEF
+       and the row switch_loss on the block alone) and a layout fault. The
+       amplifier's rows run on the project's merge of its extraction, which
+       keeps pre_layout=1 on the three switches, and its wire loads are gone.
+     - signoff/bypass_switch.toml (row switch_loss at every corner, fault
+       switch_drain_via caught by lvs) and every row of signoff/penrix.toml
+       on that extraction in the clean-clone .ci/run; the record at
+       pre_layout=0 in doc/design_notes.rst.

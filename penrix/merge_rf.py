@@ -52,7 +52,8 @@ def join_continuations(lines):
     return joined
 
 
-def parse_device(line):
+def parse_device(line, rfmode="1"):
+    """A MOS line of the given rfmode as a dict, or None for any other line."""
     fields = line.split()
     if len(fields) < 6 or fields[5] not in RF_MODELS:
         return None
@@ -62,26 +63,33 @@ def parse_device(line):
             raise MergeError(f"unexpected field {field!r} in {line!r}")
         key, text = field.split("=", 1)
         params[key.lower()] = text
-    if params.get("rfmode") != "1":
+    if params.get("rfmode", "0") != rfmode:
         return None
     return {"name": fields[0], "nodes": fields[1:5], "model": fields[5], "params": params}
 
 
-def merge(lines, drains):
-    """Return the merged netlist lines; drains maps a model to its drain net."""
+def merge(lines, drains, rfmode="1", pre_layout=f"{{{PRE_LAYOUT}}}", prefix="Xrf", kept_gates=()):
+    """Return the merged netlist lines.
+
+    drains maps a model (RF fingers) or a gate net (plain switches, rfmode "0")
+    to the drain net of the device it belongs to; a plain device whose gate is
+    in kept_gates stays as Magic wrote it.
+    """
     lines = join_continuations(lines)
     groups = {}
     order = []
     kept = []
     for line in lines:
-        device = parse_device(line) if line[:1] in "xXmM" else None
+        device = parse_device(line, rfmode) if line[:1] in "xXmM" else None
+        if device is not None and device["nodes"][1] in kept_gates:
+            device = None
         if device is None:
             kept.append(line)
             continue
         drain_net, gate, source_net, bulk = device["nodes"]
-        wanted = drains.get(device["model"])
+        wanted = drains.get(device["model"] if rfmode == "1" else gate)
         if wanted is None:
-            raise MergeError(f"no drain net given for {device['model']}")
+            raise MergeError(f"no drain net given for {device['name']} ({device['model']}, gate {gate})")
         if source_net == wanted and drain_net != wanted:
             # a finger drawn the other way round: swap its ends and their diffusion
             drain_net, source_net = source_net, drain_net
@@ -99,7 +107,7 @@ def merge(lines, drains):
         groups[key].append(device)
 
     if not groups:
-        raise MergeError("the netlist holds no RF finger")
+        raise MergeError("the netlist holds no RF finger" if rfmode == "1" else "the netlist holds no switch finger")
 
     merged = []
     for item in kept:
@@ -115,13 +123,13 @@ def merge(lines, drains):
         for key in SUMMED:
             if all(key in finger["params"] for finger in fingers):
                 totals[key] = sum(value(finger["params"][key]) for finger in fingers)
-        fields = [f"Xrf_{item[0][-4:]}_{item[1]}", *item[1:], item[0]]
+        fields = [f"{prefix}_{item[0][-4:]}_{item[1]}", *item[1:], item[0]]
         fingers_total = sum(int(value(finger["params"].get("ng", "1"))) for finger in fingers)
         for key, text in first.items():
             if key in totals:
                 fields.append(f"{key}={totals[key]:.6g}")
             elif key == "pre_layout":
-                fields.append(f"pre_layout={{{PRE_LAYOUT}}}")
+                fields.append(f"pre_layout={pre_layout}")
             elif key != "ng":
                 fields.append(f"{key}={text}")
         fields.append(f"ng={fingers_total}")

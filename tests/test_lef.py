@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "lna_core_lef.py"
+SCRIPT = ROOT / "layout" / "lef.py"
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 # a labelled plate on Metal1 and on Metal2, and a bare Metal2 wire between them
@@ -87,6 +87,14 @@ def test_label_off_metal_fails(tmp_path):
 
 
 def test_missing_port_fails(tmp_path):
-    result = run(SCRIPT, draw(tmp_path / "tiny.gds"), tmp_path / "tiny.lef")
+    result = run(SCRIPT, draw(tmp_path / "tiny.gds"), tmp_path / "tiny.lef",
+                 "--ports", "gn", "sn", "gp", "out", "iref", "vdd", "vss", "core_en")
     assert result.returncode != 0
     assert "sn gp out iref vdd" in result.stderr
+
+
+def test_cell_with_no_known_ports_fails(tmp_path):
+    result = run(SCRIPT, draw(tmp_path / "tiny.gds"), tmp_path / "tiny.lef")
+    assert result.returncode != 0
+    assert "no ports are known for tiny" in result.stderr
+    assert not (tmp_path / "tiny.lef").exists()

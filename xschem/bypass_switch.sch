@@ -14,9 +14,9 @@ T {so the two off series switches in turn keep the path from coupling rfin to rf
 T {mser1 and mser2 193.5 um: their junctions load the path, so wider loses more match than it saves in on-resistance; at 273 um the path alone had -6.9 dB of s11 at 4.85 GHz (ss).} 0 -440 0 0 0.25 0.25 {}
 T {mshunt 104 um: the isolation row holds at 10 GHz, and its junctions sit on the midpoint in bypass.} 0 -410 0 0 0.25 0.25 {}
 T {each switch gate has its own 20k feed, so the gate follows its channel at rf; a shared gate node coupled rfin to rfout.} 0 -380 0 0 0.25 0.25 {}
-T {the 20k channel feeds hold the switches' sources and drains at vss behind the dc blocks.} 0 -350 0 0 0.25 0.25 {}
+T {the 20k channel feeds from byp_off hold the switches' sources and drains at vdd in amplify, which reverse-biases the off junctions so that a swing cannot turn an off switch on, and at vss in bypass.} 0 -350 0 0 0.25 0.25 {}
 T {cblk_in 5.7 pF and cblk_out 3.6 pF block dc and, with the switches, match the path in bypass.} 0 -320 0 0 0.25 0.25 {}
-T {cw_* are estimated wire loads of the path's metal until it is drawn.} 0 -290 0 0 0.25 0.25 {}
+T {drawn by layout/bypass_switch.py; the amplifier simulates its extraction, with the switches keeping the kit's in-cell capacitance.} 0 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cblk_in model=cap_cmim w=61.6e-6 l=61.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=rfin}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=sw_in}
@@ -85,7 +85,7 @@ m=1
 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"
 }
 C {devices/lab_pin.sym} 800 270 0 0 {name=l23 lab=sw_in}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 800 330 0 0 {name=l24 lab=byp_off}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=Rbias_out
 w=0.5e-6
 l=38.7e-6
@@ -97,7 +97,7 @@ m=1
 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"
 }
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l25 lab=sw_out}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l26 lab=byp_off}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Minvp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l28 lab=byp_on}
@@ -108,18 +108,3 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=l31 lab=byp_off}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l32 lab=byp_on}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 600 600 0 0 {name=Cw_rfin m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l35 lab=rfin}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l36 lab=vss}
-C {devices/capa.sym} 700 600 0 0 {name=Cw_in m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 570 0 0 {name=l37 lab=sw_in}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 800 600 0 0 {name=Cw_mid m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l39 lab=mid}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 900 600 0 0 {name=Cw_out m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l41 lab=sw_out}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 1000 600 0 0 {name=Cw_rfout m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l43 lab=rfout}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l44 lab=vss}

@@ -7,17 +7,29 @@ import klayout.db as db
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 LABEL_PURPOSE = 25
 
-# the schematic's port order, which lvs compares with the order of the pins
+# each drawn block's ports with their direction and use; the order on the command line is the
+# schematic's, which lvs compares with the order of the pins
 PORTS = {
-    "gn": ("INPUT", "SIGNAL"),
-    "sn": ("INOUT", "SIGNAL"),
-    "gp": ("INPUT", "SIGNAL"),
-    "out": ("OUTPUT", "SIGNAL"),
-    "iref": ("INPUT", "SIGNAL"),
-    "vdd": ("INOUT", "POWER"),
-    "vss": ("INOUT", "GROUND"),
-    "core_en": ("INPUT", "SIGNAL"),
+    "lna_core": {
+        "gn": ("INPUT", "SIGNAL"),
+        "sn": ("INOUT", "SIGNAL"),
+        "gp": ("INPUT", "SIGNAL"),
+        "out": ("OUTPUT", "SIGNAL"),
+        "iref": ("INPUT", "SIGNAL"),
+        "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND"),
+        "core_en": ("INPUT", "SIGNAL"),
+    },
+    "bypass_switch": {
+        "rfin": ("INOUT", "SIGNAL"),
+        "rfout": ("INOUT", "SIGNAL"),
+        "byp_on": ("INPUT", "SIGNAL"),
+        "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND"),
+    },
 }
+SIGNAL = ("INOUT", "SIGNAL")
+SUPPLIES = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
 
 
 class LefError(Exception):
@@ -128,11 +140,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", type=Path)
     parser.add_argument("lef", type=Path)
-    parser.add_argument("--ports", nargs="+", default=list(PORTS), help="expected ports, in order")
+    parser.add_argument("--ports", nargs="+", help="expected ports, in order (default: the top cell's known ports)")
     arguments = parser.parse_args()
-    ports = {name: PORTS.get(name, ("INOUT", "SIGNAL")) for name in arguments.ports}
     try:
         layout, top = read_top(arguments.gds)
+        known = PORTS.get(top.name, {})
+        names = arguments.ports or list(known)
+        if not names:
+            raise LefError(f"no ports are known for {top.name}; give them with --ports")
+        ports = {name: known.get(name, SUPPLIES.get(name, SIGNAL)) for name in names}
         text = abstract(layout, top, ports)
     except LefError as error:
         sys.exit(f"{Path(sys.argv[0]).name}: {error}")
