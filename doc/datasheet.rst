@@ -376,11 +376,52 @@ Layout
 lna_core is drawn by layout/lna_core.py from the kit's PCells, 220 by 220 um
 (48523 um^2). It has zero DRC errors, an LVS match and a LEF abstract that
 the lef check accepts (``signoff run signoff/penrix_core.toml``, SIGNOFF
-PASS, same run). The LEF is written from the GDS by layout/lna_core_lef.py
-(``make lef``, build/lef/lna_core.lef): each port is a pin on the metal under
-its label in the top cell, and every other metal shape is an obstruction.
+PASS, same run). The LEFs are written from the GDS by layout/lef.py
+(``make lef``, build/lef/lna_core.lef and build/lef/bypass_switch.lef): each
+port is a pin on the metal under its label in the top cell, and every other
+metal shape is an obstruction.
 
 .. image:: plots/lna_core_layout.png
+
+bypass_switch is drawn by layout/bypass_switch.py, 145.9 by 64.6 um
+(9423 um^2), with zero DRC errors, an LVS match and a LEF abstract that the
+lef check accepts (``signoff run signoff/bypass_switch.toml``, SIGNOFF PASS,
+same run). It is a block of its own beside the amplifier's networks; its
+pins are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Use
+   * - rfin
+     - TopMetal1, the input DC block's top plate
+     - the amplifier's input, joined to input_match's rfin
+   * - rfout
+     - TopMetal1, the output DC block's top plate
+     - the amplifier's output, joined to output_match's rfout
+   * - byp_on
+     - Metal2
+     - high for bypass; drives both series gates and the inverter
+   * - vdd, vss
+     - Metal2
+     - the inverter's supply; vss is also every switch's body
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+   * - insertion loss of the path alone between 50 ohm ports at 4 GHz,
+       byp_on high, on its extraction with pre_layout=1 on the switches
+     - at most 1.5 dB (the project's own)
+     - 1.28 dB
+     - 1.47 dB (sf)
+
+.. image:: plots/bypass_switch_layout.png
 
 Application notes
 -----------------
@@ -403,5 +444,6 @@ Application notes
   run (see In-device capacitance).
 - The release holds no logic. byp_on and core_en must never be high
   together; the sequencer of the next release breaks before it makes.
-- The bypass path is a schematic with estimated wire loads until it is
-  drawn.
+- In amplify and off modes byp_off holds the path's channels at vdd behind
+  its DC blocks; on each change of byp_on they move between vdd and vss
+  through 20 kohm into 5.7 and 3.6 pF, a time constant of about 0.1 us.

@@ -190,10 +190,41 @@ clamp (32.2 um) and the drain switch (42 um). The clamp's and drain
 switch's fingers keep the kit's in-cell estimate (pre_layout=1) in the
 merged netlist, so their off capacitance loads gn and out in full.
 
-This release holds no logic. bypass_switch is a schematic leaf with
-estimated wire loads; its layout, its own configuration and its extraction
-come next, then the sequencer with its OpenROAD flow and the mode-switch
-bench. signoff/pending lists them.
+## The drawn bypass path
+
+bypass_switch is drawn by layout/bypass_switch.py from the kit's PCells:
+145.9 by 64.6 um (9423 um^2), with zero DRC errors, an LVS match and a LEF
+abstract that signoff's lef check accepts (signoff/bypass_switch.toml, of
+kind analog, SIGNOFF PASS). The two DC blocks sit at either end with rfin
+and rfout on their top plates (TopMetal1); the two series switches, alike
+and side by side with one substrate tie between them, and the midpoint
+shunt above them fill the gap, so that the path from plate to plate is
+three short Metal2 rails. The gate and channel-feed resistors and the
+inverter that makes byp_off lie under the output block; byp_on, vdd and vss
+are Metal2 pins. Every body is the substrate, so no isolated well is drawn.
+The channels are fed from byp_off: at vdd in amplify, which reverse-biases
+the off switches' junctions, and at vss in bypass.
+
+Its own row, switch_loss, holds the path alone between 50 ohm ports at
+4 GHz with byp_on high to at most 1.5 dB (the project's own limit, from the
+path's share of the bypass loss): 1.28 dB at tt and 1.47 dB at sf, the
+worst corner. The layout fault tests/faults/switch_drain_via.patch (the via
+of the input switch's first drain strip left out) is caught by lvs.
+
+signoff's own extraction writes pre_layout=0 on every MOS device, which
+drops the kit's in-cell overlap and fringe estimate that Magic does not give
+back, so the off switches would look smaller than drawn. `make extract`
+therefore also runs penrix/merge_switch.py, which sums each switch's
+fingers from Magic's netlist into one device with Magic's diffusion and
+pre_layout=1; the amplifier's rows of both modes and the path's own row run
+on that netlist (build/extracted/bypass_switch_merged.spice). `make
+switch_pre_layout_0` records the bypass S21 and S11 and the isolation on
+the same merge at pre_layout=0, outside CI (doc/design_notes.rst).
+
+![bypass_switch](doc/plots/bypass_switch_layout.png)
+
+This release holds no logic. The sequencer with its OpenROAD flow and the
+mode-switch bench come next; signoff/pending lists them.
 
 ## CI time
 
