@@ -136,29 +136,29 @@ at 0.75, 82.8 and 68.1 fF at 1, and 90.4 and 74.1 fF at 1.25.
      - Greatest
      - Bound
    * - K, 0.1 to 20 GHz, pre_layout 0.75
-     - 1.001 (ss)
-     - 1.013
-     - 1.041 (ff)
+     - 1.003 (ss)
+     - 1.016
+     - 1.044 (ff)
      - at least 1.0
    * - S11, 3.1 to 4.85 GHz, pre_layout 0.75
-     - -9.66 dB (ff)
-     - -8.89 dB
-     - -7.03 dB (ss)
+     - -9.36 dB (fs)
+     - -8.87 dB
+     - -7.01 dB (ss)
      - at most -7 dB
    * - S21, 3.1 to 4.85 GHz, pre_layout 1.25
-     - 8.21 dB (sf)
-     - 8.66 dB
-     - 8.88 dB (ff)
+     - 8.191 dB (sf, missed, in signoff/pending)
+     - 8.65 dB
+     - 8.87 dB (ff)
      - at least 8.2 dB
    * - NF at 4 GHz, pre_layout 1.25
-     - 2.68 dB (ff)
-     - 3.31 dB
-     - 3.92 dB (ss)
+     - 2.67 dB (ff)
+     - 3.30 dB
+     - 3.91 dB (ss)
      - at most 5 dB
    * - S21 ripple, pre_layout 1 and 1.25
-     - 0.51 dB (ss, 1.25)
-     - 0.69 and 0.82 dB
-     - 1.04 dB (ff, 1.25)
+     - 0.45 dB (ss, 1.25)
+     - 0.63 and 0.76 dB
+     - 1.06 dB (ff, 1)
      - at most 1.2 dB
 
 Two further cases are records of the release before the bypass, not rows,
@@ -194,21 +194,21 @@ fits the model, and runs the two-tone of the amplifier on it.
      - Result
      - Bound
    * - IIP3, model against the transistor two-tone of the extracted amplifier
-     - +4.09 against +3.88 dBm, 0.21 dB apart
+     - +4.10 against +3.89 dBm, 0.21 dB apart
      - at most 2 dB
    * - S21 of the model amplifier against the extracted amplifier at 3.1, 4 and 4.85 GHz
      - 0.05 dB
      - at most 0.3 dB
    * - S11, same frequencies
-     - 0.13 dB
+     - 0.15 dB
      - at most 0.3 dB
    * - IM3 of the model with every second- and third-order term at zero
-     - -128.0 dBm, 38.4 dB under the real run at -30 dBm per tone; the off
-       bypass path's junctions stay in that run, so this is their IM3 more
-       than the solver's floor
+     - -148.0 dBm, 58.2 dB under the real run at -30 dBm per tone. The off
+       bypass path stays in that run; with its channels at vss, before they
+       were fed from byp_off, its junctions' IM3 set the figure at 38.4 dB
      - at least 30 dB under
    * - second-order products at 200 MHz and 8 GHz, model less transistors
-     - -0.4 dB and -0.3 dB
+     - -0.4 dB and -0.4 dB
      - printed
    * - rms error of the admittance fit, relative to the diagonal
      - 0.13%
@@ -236,9 +236,9 @@ the core and the output network at tt and ss, from the model bench's records
 of the same run. NF closes on the noise bench within 0.06 dB and IIP3 on
 the transistor two-tone within 0.21 dB at tt and 0.12 dB at ss. The
 noise bench's shares by contributor at 4 GHz are listed beside the stages:
-at tt the coils of the input network hold 29.0%, Mn's and Mp's gate
-resistance 17.8% and 13.8%, their channels 5.4% and 18.9%, Rd 0.21% and
-the off bypass path 0.33%.
+at tt the coils of the input network hold 28.4%, Mn's and Mp's gate
+resistance 18.2% and 13.7%, their channels 5.6% and 18.9%, Rd 0.21% and
+the off bypass path 0.34%.
 
 .. list-table::
    :header-rows: 1
@@ -247,20 +247,20 @@ the off bypass path 0.33%.
      - NF
      - IIP3
    * - input network
-     - 1.21 dB, 29% of the excess noise
-     - +1.66 dB (the gate sees 0.83 of the source emf)
+     - 1.18 dB, 29% of the excess noise
+     - +1.67 dB (the gate sees 0.83 of the source emf)
    * - core, cubic of the pair
      - 68% of the excess noise
-     - +8.23 dBm at the gate
+     - +8.20 dBm at the gate
    * - core, second-order products of the pair
      -
-     - -1.38 dB
+     - -1.30 dB
    * - output match, through the drain swing
      - 3% of the excess noise
-     - -4.41 dB
+     - -4.47 dB
    * - sum against the bench
-     - 3.20 against 3.27 dB
-     - +4.09 against +3.88 dBm
+     - 3.19 against 3.26 dB
+     - +4.10 against +3.89 dBm
 
 Gain-step bypass
 ----------------
@@ -291,11 +291,13 @@ through 1 kohm.
 In bypass, rfin reaches rfout through DC blocks of 5.7 and 3.6 pF and two
 series NMOS switches of 193.5 um, whose midpoint a 104 um shunt grounds in
 amplify. Each switch gate has its own 20 kohm feed, so it follows its
-channel at RF. The core is powered down: iref is dumped to vss, the OTA's
-tail, output and reference input are pulled to vdd, a 32.2 um clamp holds
-gn and a 42 um switch holds the shared drain at vss, so that Cout and L2
-form a tank at rfout. The figures below are from the extracted core with
-the schematic bypass path and its estimated wire loads, same run.
+channel at RF, and the channels are fed through 20 kohm from byp_off, at
+vdd in amplify and at vss in bypass. The core is powered down: iref is
+dumped to vss, the OTA's tail, output and reference input are pulled to
+vdd, a 32.2 um clamp holds gn and a 42 um switch holds the shared drain at
+vss, so that Cout and L2 form a tank at rfout. The figures below are from
+the extracted core with the drawn bypass path's extraction, whose switches
+keep the kit's in-cell capacitance (pre_layout=1), same run.
 
 .. list-table::
    :header-rows: 1
@@ -306,67 +308,71 @@ the schematic bypass path and its estimated wire loads, same run.
      - Worst
    * - S21, 3.1 to 4.85 GHz
      - -7 to -1 dB (design target -6 dB)
-     - -5.83 to -5.06 dB
-     - -6.79 dB (ss), -4.27 dB (ff)
+     - -5.68 to -4.88 dB
+     - -6.62 dB (ss), -4.10 dB (ff)
    * - S11, 3.1 to 4.85 GHz
      - at most -7 dB
-     - -8.20 dB
-     - -7.88 dB (ff)
+     - -8.59 dB
+     - -7.76 dB (ff)
    * - K, 0.1 to 20 GHz
      - above 1
-     - 1.365
-     - 1.247 (ff)
+     - 1.347
+     - 1.233 (ff)
    * - IIP3, transistor two-tone at -10 and -16 dBm
      - +15 dBm at tt, +12 dBm
-     - +24.36 dBm
-     - +19.66 dBm (ss)
+     - +24.57 dBm
+     - +19.82 dBm (ss)
    * - gain at +3 dBm against small signal
      - within 1 dB
      - 0.05 dB
-     - 0.13 dB (ss)
+     - 0.14 dB (ss)
    * - off Mn's peak vgs under threshold at +3 dBm
      - at least 100 mV
-     - 293 mV
-     - 249 mV (sf)
+     - 292 mV
+     - 246 mV (sf)
    * - off Mp's peak vsg under threshold at +3 dBm
      - at least 100 mV
-     - 345 mV
-     - 258 mV (sf)
+     - 344 mV
+     - 256 mV (sf)
    * - junction forward bias on out, gn, sn at +3 dBm
      - at most 300 mV
      - 101 mV
-     - 122 mV (ss)
+     - 121 mV (sf)
    * - supply power, iref included
      - at most 0.2 mW at tt
      - 0.161 mW
      -
    * - wake from power-down to within 2% of vdd/2
      - at most 13 us
-     - 4.99 us
-     - 8.33 us (ss)
+     - 5.01 us
+     - 8.36 us (ss)
    * - isolation of the off path under the amplifier's S12, 1 to 10 GHz
      - at least 20 dB
-     - 36.5 dB
-     - 34.4 dB (ss)
+     - 28.9 dB
+     - 26.2 dB (ss)
 
 The gain step from amplify to bypass is about 15 dB at tt. Of the bypass
 loss, the amplifier's own networks take most: the bypass_split bench at ss
-gave 4.8 to 5.4 dB for the networks against 1.4 to 1.5 dB for the path
-between 50 ohm ports, of which 0.6 dB is its mismatch (doc/design_notes.rst). The bypass power is the bench's 100 uA reference
+on the drawn path (``signoff sim`` at commit dee5c11, a record outside CI)
+gave 4.6 to 5.2 dB for the networks against 1.4 to 1.5 dB for the path
+between 50 ohm ports, of which 0.6 to 0.7 dB is its mismatch
+(doc/design_notes.rst). The bypass power is the bench's 100 uA reference
 from vdd, dumped to vss, and the servo's reference divider. The wake is
 slower than the cold start-up, because the OTA output starts at vdd. In
 amplify, the off path, the clamp and the drain switch cost 0.01 dB of the
-S21 peak and 0.06 dB of NF at tt against the same networks without them.
+S21 peak and 0.06 dB of NF at tt against the same networks without them, a
+pair of runs on the schematic path of the release before, not rerun on the
+drawn path.
 
 Start-up and the servo
 ----------------------
 
 The servo holds the shared drain at vdd/2 with a crossover of 0.52 to
-1.47 MHz. Its phase margin is at least 58.2 deg and its gain margin at least
-24.8 dB (ff). From the end of a supply ramp the drain settles within 2% of
-vdd around vdd/2 in at most 5.24 us (ss), and in at most 9.70 us (ss) when
+1.47 MHz. Its phase margin is at least 58.3 deg and its gain margin at least
+24.9 dB (ff). From the end of a supply ramp the drain settles within 2% of
+vdd around vdd/2 in at most 5.35 us (ss), and in at most 9.79 us (ss) when
 the reference current arrives 5 us after the ramp. From power-down with the
-supply up it settles in at most 8.33 us (ss, wake bench).
+supply up it settles in at most 8.36 us (ss, wake bench).
 
 .. image:: plots/startup.png
 
@@ -428,13 +434,13 @@ Application notes
 
 - The coils are lumped models with a Q of 10 at 4 GHz and stay outside the
   drawn core. Coils of lower Q lower S21 and raise NF, mostly through L1 and
-  Lin, which carry 29% of the excess noise at tt.
+  Lin, which carry 28% of the excess noise at tt.
 - The benches feed vdd through 0.5 ohm and 1 nH. The core's damped
   decoupling keeps the supply impedance at most 1.24 ohm in band and 5.03
   ohm up to 20 GHz with that feed. A supply with more inductance needs its
   own decoupling at the IP.
-- The reference current sets the core current at 62 times iref (6.27 mA at
-  tt, from -3.2% to +4.5% of that ratio over the corners). The servo starts
+- The reference current sets the core current at 62 times iref (6.28 mA at
+  tt, from -3.1% to +4.7% of that ratio over the corners). The servo starts
   only once iref is present.
 - IIP3 figures are referred to the available source power per tone of a
   50 ohm source, not to the power delivered into the amplifier's input.

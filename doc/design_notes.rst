@@ -921,3 +921,85 @@ Attempt 3, channels fed from byp_off
   signoff/pending with this analysis. The release before met it at
   8.209 dB on the estimated wire loads; the drawn path's own capacitance
   takes that room.
+
+The switches at pre_layout=0
+  ``make switch_pre_layout_0`` at commit dee5c11 ran sparam and isolation at
+  the five corners on the same merge with pre_layout=0 on the three
+  switches, as signoff's own extraction writes it. Against the rows' view
+  (pre_layout=1, the clean-clone run of the same commit):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure (worst corner)
+       - pre_layout=1
+       - pre_layout=0
+     * - isolation under the amplifier's S12, 1 to 10 GHz
+       - 26.2 dB (ss)
+       - 29.2 dB (ss)
+     * - bypass S21, 3.1 to 4.85 GHz
+       - -6.62 dB (ss), -4.10 dB (ff)
+       - -6.61 dB (ss), -4.09 dB (ff)
+     * - bypass S11
+       - -7.76 dB (ff)
+       - -7.70 dB (ff)
+     * - S11 with the pair's pre_layout at 0.75
+       - -7.01 dB (ss)
+       - -7.10 dB (ss)
+     * - S21 with the pair's pre_layout at 1.25
+       - 8.191 dB (sf)
+       - 8.182 dB (sf)
+
+  Without the in-cell estimate the off path shows 3 dB more isolation and
+  lets the bound's S11 look 0.09 dB better than drawn, as the review
+  expected; the bypass figures move by under 0.1 dB.
+
+Loss split on the drawn path
+  ``signoff sim`` of bypass_split at commit dee5c11 (a record, no row):
+  bypass S21 at 3.1, 4 and 4.85 GHz, the path alone between 50 ohm ports,
+  its mismatch, and the networks' share, in dB.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - bypass S21
+       - path
+       - of which mismatch
+       - networks
+     * - tt
+       - -5.68, -4.88, -5.40
+       - -1.26, -1.28, -1.34
+       - -0.64, -0.64, -0.69
+       - -4.41, -3.60, -4.06
+     * - ss
+       - -6.62, -6.03, -6.35
+       - -1.41, -1.45, -1.53
+       - -0.59, -0.62, -0.68
+       - -5.21, -4.58, -4.81
+     * - ff
+       - -5.24, -4.13, -4.51
+       - -1.23, -1.21, -1.25
+       - -0.70, -0.67, -0.70
+       - -4.01, -2.92, -3.26
+
+  The retuned networks take 0.2 dB less of the bypass loss at ss than on
+  the schematic path, and the drawn path about the same as before.
+
+The path's own insertion loss
+  switch_loss holds the path alone to 1.5 dB at 4 GHz, the loss that the
+  bypass split gave the schematic path at ss. On the drawn path it reads
+  1.28 dB at tt and 1.47 dB at sf; the schematic of the same path, without
+  wiring, gave 1.06 and 1.23 dB at tt and ss (``signoff sim --schematic``),
+  so the drawn wiring and strip coupling cost about 0.2 dB.
+
+Isolation on the drawn path
+  The isolation row fell from 34.4 dB (ss) on the estimated wire loads to
+  26.2 dB, still over its 20 dB: the series switches' 24 fF of strip
+  coupling from sw_in and sw_out to mid is larger than the estimate held.
+
+Not rerun on the drawn path
+  ``make crossings``, the long sweeps, the agreement bench at ss and sf and
+  the pair of runs with and without the path were not rerun; the crossing
+  misses in signoff/pending are those of the schematic path. The
+  S-parameter, noise and start-up plots were not redrawn.

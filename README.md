@@ -35,7 +35,7 @@ drain at vss (power_down, inside the drawn core).
        |                           | decap        vdd to vss          |<--- vdd, vss            |
        |                           | power_down   gn, out to vss      |<--- core_en             |
        |                           +----------------------------------+                         |
-       |                   bypass_switch                                                        |
+       |                   bypass_switch (drawn)                                                |
        |   +--------------------------------------------------------------------------+        |
        +-->| Cblk_in   Mser1   mid   Mser2   Cblk_out      Mshunt from mid to vss        |--------+
            +--------------------------------------------------------------------------+
@@ -55,52 +55,53 @@ The sequencer that will drive them breaks before it makes (next release).
 ## Results
 
 The datasheet is doc/datasheet.rst. Every figure here comes from the
-clean-clone `.ci/run` at commit fc9f43d (`signoff run` of both
-configurations), on the project's extraction of the drawn lna_core inside
-penrix_lna with its coils. The input and output networks and bypass_switch
-stay schematic, bypass_switch with its estimated wire loads. Model figures
-are on the Verilog-A model fitted at each corner and sample from that run's
-own core_dc and core_ac on the extracted core. "Worst" is the worst of the
-five corners (tt, ss, ff, sf, fs). IIP3 is referred to the available source
-power per tone.
+clean-clone `.ci/run` at commit dee5c11 (`signoff run` of the three
+configurations), on the project's extraction of the drawn lna_core and of
+the drawn bypass_switch inside penrix_lna with its coils. The input and
+output networks stay schematic. Model figures are on the Verilog-A model
+fitted at each corner and sample from that run's own core_dc and core_ac on
+the extracted core. "Worst" is the worst of the five corners (tt, ss, ff,
+sf, fs). IIP3 is referred to the available source power per tone.
 
 | row | amplify limit | amplify tt | amplify worst | bypass limit | bypass tt | bypass worst | bench |
 |---|---|---|---|---|---|---|---|
-| S21, 3.1 to 4.85 GHz | at least 8 dB | 9.17 dB | 8.40 dB (ss) | -7 to -1 dB | -5.83 to -5.06 dB | -6.79 dB (ss), -4.27 dB (ff) | sparam |
-| S11, 3.1 to 4.85 GHz | at most -7 dB | -9.61 dB | -7.68 dB (ss) | at most -7 dB | -8.20 dB | -7.88 dB (ff) | sparam |
-| Rollett K, 0.1 to 20 GHz | above 1 | 1.079 | 1.066 (ss) | above 1 | 1.365 | 1.247 (ff) | sparam |
-| \|delta\|, 0.1 to 20 GHz | below 1 | 0.702 | 0.702 | below 1 | 0.822 | 0.828 (ff) | sparam |
-| NF at 4 GHz | at most 5.0 dB | 3.27 dB | 3.88 dB (ss) | | | | noise |
-| supply power, iref included | at most 10 mW at tt | 7.69 mW | | at most 0.2 mW at tt | 0.161 mW | | startup, bypass |
-| transducer gain of a 4 GHz tone | at least 8 dB | 9.79 dB | 9.07 dB (ss) | | | | function |
-| IIP3 on the model | at least -7 dBm | +4.09 dBm (model) | +2.59 dBm (ss, model) | | | | model |
-| IIP3 on the model, 20 mismatch runs | at least -6 dBm at tt | | +3.77 dBm (model) | | | | model |
+| S21, 3.1 to 4.85 GHz | at least 8 dB | 9.16 dB | 8.42 dB (ss) | -7 to -1 dB | -5.68 to -4.88 dB | -6.62 dB (ss), -4.10 dB (ff) | sparam |
+| S11, 3.1 to 4.85 GHz | at most -7 dB | -9.61 dB | -7.66 dB (ss) | at most -7 dB | -8.59 dB | -7.76 dB (ff) | sparam |
+| Rollett K, 0.1 to 20 GHz | above 1 | 1.082 | 1.067 (ss) | above 1 | 1.347 | 1.233 (ff) | sparam |
+| \|delta\|, 0.1 to 20 GHz | below 1 | 0.702 | 0.702 | below 1 | 0.820 | 0.827 (ff) | sparam |
+| NF at 4 GHz | at most 5.0 dB | 3.26 dB | 3.87 dB (ss) | | | | noise |
+| supply power, iref included | at most 10 mW at tt | 7.71 mW | | at most 0.2 mW at tt | 0.161 mW | | startup, bypass |
+| transducer gain of a 4 GHz tone | at least 8 dB | 9.72 dB | 9.00 dB (ss) | | | | function |
+| IIP3 on the model | at least -7 dBm | +4.10 dBm (model) | +2.63 dBm (ss, model) | | | | model |
+| IIP3 on the model, 20 mismatch runs | at least -6 dBm at tt | | +3.76 dBm (model) | | | | model |
 | model against transistors | within 2 dB at tt | 0.21 dB | | | | | agreement |
-| IIP3 of the transistor two-tone | at least 0 dBm at tt (stretch) | +3.88 dBm | | at least +15 dBm at tt, +12 dBm | +24.36 dBm | +19.66 dBm (ss) | twotone, bypass |
-| gain at +3 dBm against small signal | | | | within 1 dB | 0.05 dB | 0.13 dB (ss) | bypass |
-| servo phase margin | at least 45 deg | 67.1 deg | 58.2 deg (ff) | | | | servo_loop |
-| servo gain margin | at least 10 dB | 30.1 dB | 24.8 dB (ff) | | | | servo_loop |
-| start-up to within 2% of vdd/2 | at most 20 us | 2.99 us | 5.24 us (ss) | | | | startup |
-| wake from power-down to within 2% of vdd/2 | | | | at most 13 us | 4.99 us | 8.33 us (ss) | wake |
-| NF at 4 GHz (stretch) | at most 3.5 dB at tt | 3.27 dB | | | | | noise |
+| IIP3 of the transistor two-tone | at least 0 dBm at tt (stretch) | +3.89 dBm | | at least +15 dBm at tt, +12 dBm | +24.57 dBm | +19.82 dBm (ss) | twotone, bypass |
+| gain at +3 dBm against small signal | | | | within 1 dB | 0.05 dB | 0.14 dB (ss) | bypass |
+| servo phase margin | at least 45 deg | 67.1 deg | 58.3 deg (ff) | | | | servo_loop |
+| servo gain margin | at least 10 dB | 30.2 dB | 24.9 dB (ff) | | | | servo_loop |
+| start-up to within 2% of vdd/2 | at most 20 us | 3.09 us | 5.35 us (ss) | | | | startup |
+| wake from power-down to within 2% of vdd/2 | | | | at most 13 us | 5.01 us | 8.36 us (ss) | wake |
+| NF at 4 GHz (stretch) | at most 3.5 dB at tt | 3.26 dB | | | | | noise |
 
-Every row of the specification is met on the extracted core with the bypass
-path attached and off. The rows on extracted transistors rest on the kit's
-estimate of the pair's own overlap, fringe and gate-to-contact capacitance
-(pre_layout=1 on the merged Mn and Mp), which Magic's capacitance-only
-extraction does not give back. The bound rows below scale that estimate by
-0.75 and 1.25 on the merged pair (pair_pre_layout, set with signoff's `at`
-key) and hold at every corner with the path attached, with about 0.01 dB
-and 0.001 of K to spare at ss and sf (doc/design_notes.rst, gain-step
-bypass).
+Every row of the specification is met on the extracted core with the drawn
+bypass path attached and off. The rows on extracted transistors rest on the
+kit's estimate of the pair's own overlap, fringe and gate-to-contact
+capacitance (pre_layout=1 on the merged Mn and Mp, and on the path's merged
+switches), which Magic's capacitance-only extraction does not give back.
+The bound rows below scale the pair's estimate by 0.75 and 1.25
+(pair_pre_layout, set with signoff's `at` key). On the drawn path the
+bound's S21 row misses by 0.009 dB at sf after three recorded attempts, and
+stands in signoff/pending with its analysis (doc/design_notes.rst, the drawn
+bypass path); the release before met it at 8.209 dB on estimated wire
+loads. Every other bound row holds at every corner.
 
 | row | bound | extracted tt | extracted worst | bench |
 |---|---|---|---|---|
-| K with the pair's pre_layout at 0.75 | at least 1.0 | 1.013 | 1.001 (ss) | sparam |
-| S11 with the pair's pre_layout at 0.75 | at most -7 dB | -8.89 dB | -7.03 dB (ss) | sparam |
-| S21 with the pair's pre_layout at 1.25 | at least 8.2 dB | 8.66 dB | 8.21 dB (sf) | sparam |
-| NF with the pair's pre_layout at 1.25 | at most 5 dB | 3.31 dB | 3.92 dB (ss) | noise |
-| S21 ripple, pre_layout 1 and 1.25 | at most 1.2 dB | 0.69 dB | 1.04 dB (ff, 1.25) | sparam |
+| K with the pair's pre_layout at 0.75 | at least 1.0 | 1.016 | 1.003 (ss) | sparam |
+| S11 with the pair's pre_layout at 0.75 | at most -7 dB | -8.87 dB | -7.01 dB (ss) | sparam |
+| S21 with the pair's pre_layout at 1.25 | at least 8.2 dB | 8.65 dB | 8.191 dB (sf, missed, pending), 8.210 dB (ss) | sparam |
+| NF with the pair's pre_layout at 1.25 | at most 5 dB | 3.30 dB | 3.91 dB (ss) | noise |
+| S21 ripple, pre_layout 1 and 1.25 | at most 1.2 dB | 0.63 dB | 1.06 dB (ff, 1) | sparam |
 
 The project's own rows hold the plan's budgets and the review's covering
 runs, on the extracted core at every corner (mismatch rows over 20
@@ -108,34 +109,35 @@ fixed-seed samples at tt).
 
 | row | bound | extracted tt | extracted worst (corner) | bench |
 |---|---|---|---|---|
-| lowest real part of Z(gn), 1 to 6 GHz | at least 0 ohm | 18.27 ohm | 17.26 ohm (sf) | zin |
-| gate voltage gain x at 4 GHz | 0.65 to 0.9 | 0.829 | 0.769 (ff), 0.892 (ss) | zin |
-| load seen by the drain at 4 GHz | at most 120 ohm | 24.5 ohm | 26.9 ohm (ff) | zin |
+| lowest real part of Z(gn), 1 to 6 GHz | at least 0 ohm | 16.80 ohm | 15.88 ohm (sf) | zin |
+| gate voltage gain x at 4 GHz | 0.65 to 0.9 | 0.828 | 0.766 (ff), 0.891 (ss) | zin |
+| load seen by the drain at 4 GHz | at most 120 ohm | 25.3 ohm | 28.3 ohm (ff) | zin |
 | vdd impedance in band | at most 1.5 ohm | 1.17 ohm | 1.24 ohm (ss) | supply |
-| vdd impedance peak, 0.1 to 20 GHz | at most 10 ohm | 4.87 ohm | 5.03 ohm (sf) | supply |
+| vdd impedance peak, 0.1 to 20 GHz | at most 10 ohm | 4.88 ohm | 5.03 ohm (sf) | supply |
 | servo crossover | 0.5 to 2 MHz | | 0.52 MHz (ss), 1.47 MHz (ff) | servo_loop |
 | non-dominant poles over crossover | at least 6 | | 11.3 (ff) | servo_loop |
-| OTA DC gain | at least 34 dB | | 34.4 dB (sf) | startup |
+| OTA DC gain | at least 34 dB | | 34.5 dB (sf) | startup |
 | OTA output above its low limit | at least 100 mV | | 111 mV (ss) | startup |
-| OTA output below its high limit | at least 100 mV | | 155 mV (ff) | startup |
-| start-up with iref 5 us late | at most 20 us | | 9.70 us (ss) | startup |
+| OTA output below its high limit | at least 100 mV | | 156 mV (ff) | startup |
+| start-up with iref 5 us late | at most 20 us | | 9.79 us (ss) | startup |
 | vds - vdsat of the bias and servo devices | at least 100 mV | 240 mV | 115 mV (ss) | headroom |
-| core current | at most 6.5 mA at tt | 6.27 mA | | core_dc |
-| core current against 62 iref | within 5% | +1.2% | -3.2% (sf), +4.5% (ff) | core_dc |
-| drain margin less the two-tone peak | at least 100 mV | 232 mV | 159 mV (ss) | twotone |
-| net difference-frequency g2 against Mn's (stretch) | at most -10 dB | -10.6 dB | -8.5 dB (fs, missed) | core_dc |
-| supply power, 20 samples | at most 10 mW | | 8.80 mW | startup |
+| core current | at most 6.5 mA at tt | 6.28 mA | | core_dc |
+| core current against 62 iref | within 5% | +1.4% | -3.1% (sf), +4.7% (ff) | core_dc |
+| drain margin less the two-tone peak | at least 100 mV | 231 mV | 158 mV (sf) | twotone |
+| net difference-frequency g2 against Mn's (stretch) | at most -10 dB | -10.3 dB | -8.3 dB (fs, missed) | core_dc |
+| supply power, 20 samples | at most 10 mW | | 8.81 mW | startup |
 | transistor IIP3, 20 samples (-30 dBm alone) | at least -1 dBm | | +3.58 dBm | twotone |
-| isolation of the off path under the amplifier's own S12, 1 to 10 GHz | at least 20 dB | 36.5 dB | 34.4 dB (ss) | isolation |
-| bypass IM3 slope, -16 to -10 dBm | 2.7 to 3.3 | 2.977 | 2.972 (ss) | bypass |
-| bypass IM3 over its linear stand-in | at least 30 dB | 101 dB | 73 dB (ff) | bypass |
-| off Mn's peak vgs under threshold at +3 dBm | at least 100 mV | 293 mV | 249 mV (sf) | bypass |
-| off Mp's peak vsg under threshold at +3 dBm | at least 100 mV | 345 mV | 258 mV (sf) | bypass |
-| largest junction forward bias on out, gn, sn at +3 dBm | at most 300 mV | 101 mV | 122 mV (ss) | bypass |
+| isolation of the off path under the amplifier's own S12, 1 to 10 GHz | at least 20 dB | 28.9 dB | 26.2 dB (ss) | isolation |
+| bypass IM3 slope, -16 to -10 dBm | 2.7 to 3.3 | 2.979 | 2.975 (ss) | bypass |
+| bypass IM3 over its linear stand-in | at least 30 dB | 78 dB | 74 dB (ff) | bypass |
+| off Mn's peak vgs under threshold at +3 dBm | at least 100 mV | 292 mV | 246 mV (sf) | bypass |
+| off Mp's peak vsg under threshold at +3 dBm | at least 100 mV | 344 mV | 256 mV (sf) | bypass |
+| largest junction forward bias on out, gn, sn at +3 dBm | at most 300 mV | 101 mV | 121 mV (sf) | bypass |
+| insertion loss of bypass_switch alone at 4 GHz | at most 1.5 dB | 1.28 dB | 1.47 dB (sf) | switch_loss (signoff/bypass_switch.toml) |
 
 The model rows, the other mismatch rows and the model's agreement in S11
 and S21 are in doc/datasheet.rst and signoff/penrix.toml. The stretch row on
-the net g2 misses at fs (-8.5 dB against -10 dB): with the pair in wider
+the net g2 misses at fs (-8.3 dB against -10 dB): with the pair in wider
 fingers Mn's g2 grows at the fast-NMOS corner more than Mp's. It gates
 nothing, and the mismatch row on the same figure holds. The crossings of the
 specification's ranges are run by `make crossings` (doc/crossings.rst), and
@@ -146,7 +148,7 @@ the cases that miss there are listed in signoff/pending.
 The plots in doc/plots are generated by `make plots` (scripts/plot_*.py) from
 the records of a `make signoff` run, the long sweeps and the GDS. The
 S-parameter, noise and start-up plots are of the release before the bypass
-and have not been redrawn; the layout plot is of this release.
+and have not been redrawn; the two layout plots are of this release.
 
 ## Planted faults
 
@@ -157,20 +159,22 @@ of the project, and whose row must then fail.
 |---|---|---|
 | servo_inputs_swapped | the OTA's inputs swapped in the schematic and the layout | startup |
 | shunt_coil_on_drain | L2's top pin on the drain, so the drain is tied to vss at DC | s21 (operating point off) |
-| cdc_decimal_slip | Cdc drawn 4.75 um square instead of 47.5 um | nf |
+| cdc_decimal_slip | Cdc drawn 4.863 um square instead of 48.63 um | nf |
 | mrep_width_slip | the replica entered and drawn 1.27 um wide instead of 1.37 um | core_ratio |
 | model_tone_level_slip | the model two-tone's level converted with 10^(p/20) | iip3 |
-| shunt_gate_on_byp_on | the path's midpoint shunt fed from byp_on instead of its inverse | bypass_s21_low |
+| shunt_gate_on_byp_on | the path's midpoint shunt fed from byp_on instead of its inverse, in the schematic and the layout | bypass_s21_low |
 | layout_drain_via | the via row between the Metal3 and Metal4 drain bars left out (signoff/penrix_core.toml) | lvs |
+| switch_drain_via | the via of the input series switch's first drain strip left out (signoff/bypass_switch.toml) | lvs |
 
 ## The drawn core
 
 lna_core is drawn by layout/lna_core.py from the kit's PCells: 220 by 220 um
 (48523 um^2), with zero DRC errors, an LVS match and a LEF abstract that
 signoff's lef check accepts (signoff/penrix_core.toml, SIGNOFF PASS). The
-LEF (build/lef/lna_core.lef) is written from the GDS by
-layout/lna_core_lef.py (`make lef`): its pins are the metal under the top
-cell's port labels, and every other metal shape is an obstruction. The
+LEF (build/lef/lna_core.lef) is written from the GDS by layout/lef.py
+(`make lef`): its pins are the metal under the top cell's port labels, and
+every other metal shape is an obstruction. Both layout scripts draw through
+the same helpers (layout/drawing.py). The
 layout fault tests/faults/layout_drain_via.patch is caught by lvs. Magic
 extracts every finger of the rfnmos and rfpmos cells as its own ng=1
 device, which the RF model treats as an edge finger, so the amplifier's
@@ -228,16 +232,17 @@ mode-switch bench come next; signoff/pending lists them.
 
 ## CI time
 
-A clean clone's `.ci/run` with an empty HOME, at commit fc9f43d on this
-8-core machine, exited 0 in 19.8 min of wall time (1185 s) and 111.1 CPU
-minutes (6666 s, user and system of every child process, as .ci/run prints
-them). It passed 243 tests and ended with SIGNOFF PASS for penrix_core
-(lock, lef, pex, lvs, drc, spec and faults, 7 passed) and SIGNOFF PASS for
-penrix (66 of 66 spec items, 6 of 6 faults). The run before the function
-bench was shortened, at commit cc7f718, took 21.3 min and 121.6 CPU
-minutes, and the last clean-clone run, at commit 3deb711 after comment
-and document changes only, took 19.4 min and 110.8 CPU minutes, both with
-the same verdicts.
+A clean clone's `.ci/run` with an empty HOME, at commit dee5c11 on this
+8-core machine, exited 0 in 20.0 min of wall time (1198 s) and 112.0 CPU
+minutes (6720 s, user and system of every child process, as .ci/run prints
+them). It passed 249 tests and ended with SIGNOFF PASS for penrix_core
+(lock, lef, pex, lvs, drc, spec and faults, 7 passed), SIGNOFF PASS for
+bypass_switch (the same seven) and SIGNOFF OPEN for penrix (65 of 66 spec
+items, the open one bound_s21_high as listed in signoff/pending; 6 of 6
+faults). The wall time sits at the 20 minutes that the bypass release's
+budget allows, with no room left: the bypass transients grew from 1017 to
+1289 s on the drawn path's extraction. The release before, at commit
+fc9f43d, took 19.8 min and 111.1 CPU minutes.
 
 The table below is what .ci/run printed (scripts/bench_cpu.py). signoff
 records no CPU time for a run, so each figure is the wall time of a
@@ -247,29 +252,31 @@ otherwise. "faults" counts the reruns of the planted faults.
 
 | configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| penrix | agreement | 1 | 219 |  |  |  | 219 | 3.7 |
-| penrix | bypass | 5 | 1017 |  |  |  | 1017 | 17.0 |
-| penrix | core_dc | 30 | 19 |  | 64 | 18 | 101 | 1.7 |
-| penrix | function | 5 | 229 |  |  |  | 229 | 3.8 |
-| penrix | headroom | 5 | 10 |  |  |  | 10 | 0.2 |
-| penrix | isolation | 5 | 35 |  |  |  | 35 | 0.6 |
-| penrix | model | 30 | 231 |  | 411 | 275 | 917 | 15.3 |
-| penrix | noise | 15 | 14 | 13 |  | 13 | 40 | 0.7 |
-| penrix | servo_loop | 5 | 16 |  |  |  | 16 | 0.3 |
-| penrix | sparam | 30 | 23 | 49 |  | 8 | 79 | 1.3 |
-| penrix | startup | 35 | 189 | 210 | 675 | 97 | 1171 | 19.5 |
-| penrix | supply | 5 | 9 |  |  |  | 9 | 0.2 |
-| penrix | twotone | 25 | 895 |  | 1703 |  | 2597 | 43.3 |
-| penrix | wake | 5 | 42 |  |  |  | 42 | 0.7 |
-| penrix | zin | 5 | 19 |  |  |  | 19 | 0.3 |
-| penrix_core | core_startup | 5 | 54 |  |  |  | 54 | 0.9 |
-| all |  | 211 |  |  |  |  | 6554 | 109.2 |
+| bypass_switch | switch_loss | 5 | 1 |  |  |  | 1 | 0.0 |
+| penrix | agreement | 1 | 170 |  |  |  | 170 | 2.8 |
+| penrix | bypass | 5 | 1289 |  |  |  | 1289 | 21.5 |
+| penrix | core_dc | 30 | 15 |  | 77 | 25 | 117 | 2.0 |
+| penrix | function | 5 | 185 |  |  |  | 185 | 3.1 |
+| penrix | headroom | 5 | 9 |  |  |  | 9 | 0.1 |
+| penrix | isolation | 5 | 38 |  |  |  | 38 | 0.6 |
+| penrix | model | 30 | 265 |  | 406 | 280 | 952 | 15.9 |
+| penrix | noise | 15 | 16 | 13 |  | 21 | 49 | 0.8 |
+| penrix | servo_loop | 5 | 12 |  |  |  | 12 | 0.2 |
+| penrix | sparam | 30 | 30 | 50 |  | 10 | 90 | 1.5 |
+| penrix | startup | 35 | 147 | 156 | 655 | 103 | 1060 | 17.7 |
+| penrix | supply | 5 | 8 |  |  |  | 8 | 0.1 |
+| penrix | twotone | 25 | 690 |  | 1815 |  | 2505 | 41.7 |
+| penrix | wake | 5 | 31 |  |  |  | 31 | 0.5 |
+| penrix | zin | 5 | 17 |  |  |  | 17 | 0.3 |
+| penrix_core | core_startup | 5 | 45 |  |  |  | 45 | 0.8 |
+| all |  | 216 |  |  |  |  | 6579 | 109.6 |
 
 ## Commands
 
-The main job builds the netlists, draws and extracts lna_core, and runs the
-whole sign-off on both configurations (signoff/penrix.toml for the amplifier,
-signoff/penrix_core.toml for the drawn core):
+The main job builds the netlists, draws and extracts lna_core and
+bypass_switch, and runs the whole sign-off on the three configurations
+(signoff/penrix.toml for the amplifier, signoff/penrix_core.toml for the
+drawn core, signoff/bypass_switch.toml for the drawn bypass path):
 
     make signoff
 
@@ -282,20 +289,21 @@ create what xschem needs in HOME. The tools come from the machine:
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS and extraction of the drawn core, and every bench at every corner held to the specification |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and LEF of the drawn blocks, and every bench at every corner held to the specification |
 | xschem | netlists the leaf schematics into build/netlist |
 | ngspice | every bench |
-| KLayout's Python module (`$PYTHON_EXE`) | draws lna_core from the kit's PCells (layout/lna_core.py) |
+| KLayout's Python module (`$PYTHON_EXE`) | draws lna_core and bypass_switch from the kit's PCells (layout/lna_core.py, layout/bypass_switch.py) and writes their LEFs (layout/lef.py) |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | OpenVAF | compiles the core's Verilog-A model (model/lna_core.va) to build/model/lna_core.osdi (`make model`) |
-| Python 3 with NumPy, pytest and Matplotlib | the bench post scripts, the model's fit, the merge of the extracted RF fingers, the error budget, the unit tests and the plots |
+| Python 3 with NumPy, pytest and Matplotlib | the bench post scripts, the model's fit, the merges of the extracted RF and switch fingers, the error budget, the unit tests and the plots |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
 which CI prints after the run. While designing, run one bench at one corner,
 for example `signoff sim signoff/penrix.toml sparam --corner tt`.
 
-`make lef` writes the drawn core's LEF abstract. Outside CI, `make
+`make lef` writes the drawn blocks' LEF abstracts. Outside CI, `make
+switch_pre_layout_0` records the bypass path's rows at pre_layout=0, `make
 crossings` runs each block's shortest benches at the crossings of the
 specification's ranges and writes doc/crossings.rst,
 `make sweeps` runs the long sweeps on the model and writes doc/sweeps.rst,
@@ -309,10 +317,10 @@ same records.
 |---|---|
 | xschem/ | leaf cells: input_match, rf_pair, bias_mirror, servo, decap, power_down, output_match, bypass_switch, and the coil symbol |
 | spice/ | levels above the leaves (lna_core, penrix_lna) and the coil model |
-| layout/ | the scripts that draw lna_core and write its LEF abstract |
+| layout/ | the scripts that draw lna_core and bypass_switch, their shared drawing helpers and the LEF writer |
 | benches/ | ngspice decks, one per bench |
 | model/ | the Verilog-A model of the core |
-| penrix/ | measurement code run by the benches (IIP3 extractor, single-tone gain, core coefficient fit, bypass records, noise shares), the model's fit and its command benches (model, agreement), the error budget, the sweeps and the merge of the extracted RF fingers |
+| penrix/ | measurement code run by the benches (IIP3 extractor, single-tone gain, core coefficient fit, bypass records, noise shares), the model's fit and its command benches (model, agreement), the error budget, the sweeps and the merges of the extracted RF and switch fingers |
 | scripts/ | plots, the crossing runner and the per-bench CPU table |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
