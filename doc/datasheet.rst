@@ -16,13 +16,16 @@ network (Lin, Cin, Cdc, L1, Ls) matches the source, and an output network
 A replica of Mn's fingers takes the reference current and sets Mn's gate
 through an rppd feed, and a five-transistor OTA servo drives Mp's gate to
 hold the shared drain at vdd/2. The drawn core (lna_core) holds the pair,
-the bias, the servo and the decoupling. The coils stay outside it.
+the bias, the servo and the decoupling, and the drawn bypass_switch the
+gain-step bypass path. The coils stay outside both.
 
 Every figure on this page comes from the clean-clone CI run at commit
-fc9f43d on 2026-12-24 (``signoff run`` of both configurations, every spec
-item passed), unless the row names another run. The amplifier's rows run on
-the project's extraction of the drawn lna_core inside penrix_lna, with the
-input and output networks, the coils and the bypass path as schematics.
+dee5c11 on 2026-12-24 (``signoff run`` of the three configurations; every
+specification item passed, and of the project's own rows only
+bound_s21_high is open, as signoff/pending lists), unless the row names
+another run. The amplifier's rows run on the project's extractions of the
+drawn lna_core and the drawn bypass_switch inside penrix_lna, with the
+input and output networks and the coils as schematics.
 Rows marked model run on the core's Verilog-A model fitted from the
 extracted core of the same corner or mismatch sample.
 
@@ -112,6 +115,10 @@ available source power per tone, with tones at 3.9 and 4.1 GHz.
 The table is written by ``python3 scripts/datasheet_table.py
 signoff/penrix.limits.toml build/signoff/penrix/spec doc/datasheet_table.rst``
 from the run's values.csv.
+
+The S-parameter, noise and start-up plots are of the release before the
+bypass (``make plots``) and have not been redrawn on the drawn path; the
+tables on this page are the current figures.
 
 .. image:: plots/sparam.png
 
