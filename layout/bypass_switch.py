@@ -36,7 +36,6 @@ cin = mim(0, 0, CBLK_IN)
 # series switches, alike and side by side, with one substrate tie between them; the lower
 # rail of each takes the outer strips (sw_in, sw_out) and the upper rail the midpoint
 fingers = MSER["ng"]
-across = active_of(pcell("nmos", w=um(MSER["w"]), l=um(MSER["l"]), ng=fingers)).width()
 x_ser1 = cin.bbox.right + GAP_IN
 ser1 = switch("nmos", MSER, x_ser1, Y_SWITCH)
 area1 = outline(ser1)

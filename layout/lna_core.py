@@ -4,9 +4,9 @@ import pya
 
 import drawing
 from drawing import (
-    um, snap, box, stack, label, pcell, place, device, count, via, pad, on, strips, gates, active, gate_bar,
-    extend, rails, hull, wire, center, place_in, active_of, place_active, outline, well, implant, tie, mim,
-    switch, strip, reach, resistor, Part, LAYER, METALS,
+    um, snap, box, stack, label, pcell, place, via, pad, on, strips, gates, active, gate_bar, extend, rails,
+    hull, wire, center, place_in, active_of, place_active, outline, well, implant, tie, mim, switch, strip,
+    reach, resistor, Part,
 )
 
 # device sizes in um
