@@ -31,19 +31,12 @@ build/model/lna_core.osdi: model/lna_core.va
 test: netlist model
 	python3 -m pytest -q tests
 
-# the three configurations run whole, each whatever the others give. The two drawn
-# blocks' configurations take under a minute and run beside the amplifier's, whose
-# benches they would otherwise hold back; their reports are printed after it
+# the three configurations run whole; each runs even when one before it fails
 signoff: netlist model gds extract lef
-	@mkdir -p build/logs
 	status=0; \
-	signoff run signoff/penrix_core.toml > build/logs/penrix_core.txt 2>&1 & core=$$!; \
-	signoff run signoff/bypass_switch.toml > build/logs/bypass_switch.txt 2>&1 & path=$$!; \
+	signoff run signoff/penrix_core.toml || status=$$?; \
+	signoff run signoff/bypass_switch.toml || status=$$?; \
 	signoff run signoff/penrix.toml || status=$$?; \
-	wait $$core || status=$$?; \
-	cat build/logs/penrix_core.txt; \
-	wait $$path || status=$$?; \
-	cat build/logs/bypass_switch.txt; \
 	exit $$status
 
 # magic's extractions of the drawn blocks, the rf fingers merged back into mn and mp
