@@ -1003,3 +1003,18 @@ Not rerun on the drawn path
   the pair of runs with and without the path were not rerun; the crossing
   misses in signoff/pending are those of the schematic path. The
   S-parameter, noise and start-up plots were not redrawn.
+
+CI time on the drawn path
+  Three clean-clone runs of the same sources printed the same figures and
+  took 20.0 min and 112.0 CPU minutes (commit dee5c11), 21.3 and 122.5
+  (dd98181) and 23.8 and 134.5 (8e5c80f), against the 20 minutes and 120
+  CPU minutes of the bypass release's budget. The bypass transients grew
+  from 1017 s on the schematic path to 1156-1291 s on the drawn path's
+  extraction, and each bench's runs moved by 10 to 25% from run to run,
+  the model fault's serial reruns (275 to 346 s) too.
+  Tried: running the two drawn blocks' configurations beside the
+  amplifier's instead of before it, to free about 45 s of wall time. The
+  run took longer, since every run was slower on that occasion, and the
+  change was reverted, as it could not be shown to help.
+  Open: the CI is at its budget's edge; the budget of the sequencer's
+  release (25 minutes and 150 CPU minutes) includes these benches.

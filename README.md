@@ -232,20 +232,28 @@ mode-switch bench come next; signoff/pending lists them.
 
 ## CI time
 
-A clean clone's `.ci/run` with an empty HOME, at commit dee5c11 on this
-8-core machine, exited 0 in 20.0 min of wall time (1198 s) and 112.0 CPU
-minutes (6720 s, user and system of every child process, as .ci/run prints
-them). It passed 249 tests and ended with SIGNOFF PASS for penrix_core
-(lock, lef, pex, lvs, drc, spec and faults, 7 passed), SIGNOFF PASS for
-bypass_switch (the same seven) and SIGNOFF OPEN for penrix (65 of 66 spec
-items, the open one bound_s21_high as listed in signoff/pending; 6 of 6
-faults). The wall time sits at the 20 minutes that the bypass release's
-budget allows, with no room left: the bypass transients grew from 1017 to
-1289 s on the drawn path's extraction. The release before, at commit
-fc9f43d, took 19.8 min and 111.1 CPU minutes.
+A clean clone's `.ci/run` with an empty HOME, at commit dd98181 on this
+8-core machine (the sources of every later commit are the same; only
+README, doc/ and one Makefile change and its revert follow), exited 0 in
+21.3 min of wall time (1280 s) and 122.5 CPU minutes (7350 s, user and
+system of every child process, as .ci/run prints them). It passed 249
+tests and ended with SIGNOFF PASS for penrix_core (lock, lef, pex, lvs,
+drc, spec and faults, 7 passed), SIGNOFF PASS for bypass_switch (the same
+seven) and SIGNOFF OPEN for penrix (65 of 66 spec items, the open one
+bound_s21_high as listed in signoff/pending; 6 of 6 faults).
 
-The table below is what .ci/run printed (scripts/bench_cpu.py). signoff
-records no CPU time for a run, so each figure is the wall time of a
+That is over the bypass release's budget of 20 minutes and 120 CPU minutes.
+The same circuits, benches and configurations at commit dee5c11 ran in
+20.0 min and 112.0 CPU minutes, just within it, and a trial at commit
+8e5c80f, which ran the two drawn blocks' configurations beside the
+amplifier's, took 23.8 min and 134.5 CPU minutes with every bench's runs
+10 to 25% longer, the serial fault reruns included, so that trial was
+reverted. Every run printed the same figures. The machine's speed moved by
+about 10% between runs, and on the drawn path the CI sits at the budget's
+edge with no room: the bypass transients grew from 1017 to 1156-1291 s.
+
+The table below is what .ci/run printed at dd98181 (scripts/bench_cpu.py).
+signoff records no CPU time for a run, so each figure is the wall time of a
 single-threaded ngspice run, from the creation of its logs to their last
 write, which is its CPU time when it has a core to itself and an upper bound
 otherwise. "faults" counts the reruns of the planted faults.
@@ -253,23 +261,23 @@ otherwise. "faults" counts the reruns of the planted faults.
 | configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | bypass_switch | switch_loss | 5 | 1 |  |  |  | 1 | 0.0 |
-| penrix | agreement | 1 | 170 |  |  |  | 170 | 2.8 |
-| penrix | bypass | 5 | 1289 |  |  |  | 1289 | 21.5 |
-| penrix | core_dc | 30 | 15 |  | 77 | 25 | 117 | 2.0 |
-| penrix | function | 5 | 185 |  |  |  | 185 | 3.1 |
-| penrix | headroom | 5 | 9 |  |  |  | 9 | 0.1 |
-| penrix | isolation | 5 | 38 |  |  |  | 38 | 0.6 |
-| penrix | model | 30 | 265 |  | 406 | 280 | 952 | 15.9 |
-| penrix | noise | 15 | 16 | 13 |  | 21 | 49 | 0.8 |
-| penrix | servo_loop | 5 | 12 |  |  |  | 12 | 0.2 |
-| penrix | sparam | 30 | 30 | 50 |  | 10 | 90 | 1.5 |
-| penrix | startup | 35 | 147 | 156 | 655 | 103 | 1060 | 17.7 |
-| penrix | supply | 5 | 8 |  |  |  | 8 | 0.1 |
-| penrix | twotone | 25 | 690 |  | 1815 |  | 2505 | 41.7 |
-| penrix | wake | 5 | 31 |  |  |  | 31 | 0.5 |
-| penrix | zin | 5 | 17 |  |  |  | 17 | 0.3 |
-| penrix_core | core_startup | 5 | 45 |  |  |  | 45 | 0.8 |
-| all |  | 216 |  |  |  |  | 6579 | 109.6 |
+| penrix | agreement | 1 | 224 |  |  |  | 224 | 3.7 |
+| penrix | bypass | 5 | 1156 |  |  |  | 1156 | 19.3 |
+| penrix | core_dc | 30 | 32 |  | 68 | 19 | 119 | 2.0 |
+| penrix | function | 5 | 252 |  |  |  | 252 | 4.2 |
+| penrix | headroom | 5 | 11 |  |  |  | 11 | 0.2 |
+| penrix | isolation | 5 | 34 |  |  |  | 34 | 0.6 |
+| penrix | model | 30 | 248 |  | 445 | 275 | 968 | 16.1 |
+| penrix | noise | 15 | 15 | 14 |  | 14 | 43 | 0.7 |
+| penrix | servo_loop | 5 | 15 |  |  |  | 15 | 0.3 |
+| penrix | sparam | 30 | 31 | 51 |  | 8 | 91 | 1.5 |
+| penrix | startup | 35 | 224 | 238 | 828 | 96 | 1386 | 23.1 |
+| penrix | supply | 5 | 11 |  |  |  | 11 | 0.2 |
+| penrix | twotone | 25 | 1001 |  | 1768 |  | 2769 | 46.2 |
+| penrix | wake | 5 | 30 |  |  |  | 30 | 0.5 |
+| penrix | zin | 5 | 25 |  |  |  | 25 | 0.4 |
+| penrix_core | core_startup | 5 | 63 |  |  |  | 63 | 1.1 |
+| all |  | 216 |  |  |  |  | 7200 | 120.0 |
 
 ## Commands
 
