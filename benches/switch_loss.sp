@@ -27,17 +27,23 @@ if channel_mv gt 10 | gate_low_mv gt 10 | shunt_gate_mv gt 10
   quit 1
 end
 
-* 4 GHz alone, and the band for the record
-sp lin 3 3.1e9 4.85e9 0
+* one sweep of the band on a 50 MHz grid, which holds 4 GHz as its 19th point;
+* the band's worst loss and match are printed for the record
+sp lin 36 3.1e9 4.85e9 0
+let at_4ghz = 18
+let grid_ghz = real(frequency[at_4ghz])/1e9
+if abs(grid_ghz - 4) gt 1e-6
+  echo "the sweep holds no 4 GHz point; no figure printed"
+  quit 1
+end
+let il_db = -db(s_2_1[at_4ghz])
+let s11_db = db(s_1_1[at_4ghz])
 let il_band_max_db = -vecmin(db(s_2_1))
 let s11_band_max_db = vecmax(db(s_1_1))
-echo "il_band_max_db = $&il_band_max_db"
-echo "s11_band_max_db = $&s11_band_max_db"
-sp lin 1 4e9 4e9 0
-let il_db = -vecmax(db(s_2_1))
-let s11_db = vecmax(db(s_1_1))
 echo "il_db = $&il_db"
 echo "s11_db = $&s11_db"
+echo "il_band_max_db = $&il_band_max_db"
+echo "s11_band_max_db = $&s11_band_max_db"
 quit 0
 .endc
 .end

@@ -7,29 +7,18 @@ import klayout.db as db
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 LABEL_PURPOSE = 25
 
-# each drawn block's ports with their direction and use; the order on the command line is the
-# schematic's, which lvs compares with the order of the pins
+# each drawn block's ports in the schematic's order, which lvs compares with the order of
+# the pins; a signal is INOUT unless it is named below, and the supplies have their own use
 PORTS = {
-    "lna_core": {
-        "gn": ("INPUT", "SIGNAL"),
-        "sn": ("INOUT", "SIGNAL"),
-        "gp": ("INPUT", "SIGNAL"),
-        "out": ("OUTPUT", "SIGNAL"),
-        "iref": ("INPUT", "SIGNAL"),
-        "vdd": ("INOUT", "POWER"),
-        "vss": ("INOUT", "GROUND"),
-        "core_en": ("INPUT", "SIGNAL"),
-    },
-    "bypass_switch": {
-        "rfin": ("INOUT", "SIGNAL"),
-        "rfout": ("INOUT", "SIGNAL"),
-        "byp_on": ("INPUT", "SIGNAL"),
-        "vdd": ("INOUT", "POWER"),
-        "vss": ("INOUT", "GROUND"),
-    },
+    "lna_core": ("gn", "sn", "gp", "out", "iref", "vdd", "vss", "core_en"),
+    "bypass_switch": ("rfin", "rfout", "byp_on", "vdd", "vss"),
 }
-SIGNAL = ("INOUT", "SIGNAL")
+DIRECTIONS = {"gn": "INPUT", "gp": "INPUT", "out": "OUTPUT", "iref": "INPUT", "core_en": "INPUT", "byp_on": "INPUT"}
 SUPPLIES = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+
+
+def use(name):
+    return SUPPLIES.get(name, (DIRECTIONS.get(name, "INOUT"), "SIGNAL"))
 
 
 class LefError(Exception):
@@ -144,11 +133,10 @@ def main():
     arguments = parser.parse_args()
     try:
         layout, top = read_top(arguments.gds)
-        known = PORTS.get(top.name, {})
-        names = arguments.ports or list(known)
+        names = arguments.ports or PORTS.get(top.name)
         if not names:
             raise LefError(f"no ports are known for {top.name}; give them with --ports")
-        ports = {name: known.get(name, SUPPLIES.get(name, SIGNAL)) for name in names}
+        ports = {name: use(name) for name in names}
         text = abstract(layout, top, ports)
     except LefError as error:
         sys.exit(f"{Path(sys.argv[0]).name}: {error}")

@@ -71,9 +71,10 @@ def parse_device(line, rfmode="1"):
 def merge(lines, drains, rfmode="1", pre_layout=f"{{{PRE_LAYOUT}}}", prefix="Xrf", kept_gates=()):
     """Return the merged netlist lines.
 
-    drains maps a model (RF fingers) or a gate net (plain switches, rfmode "0")
-    to the drain net of the device it belongs to; a plain device whose gate is
-    in kept_gates stays as Magic wrote it.
+    drains maps a finger's gate net, or else its model, to the drain net of the
+    device it belongs to: the RF pair's two models each have one drain, while
+    the bypass path's switches share a model and differ by gate. A device whose
+    gate is in kept_gates stays as Magic wrote it.
     """
     lines = join_continuations(lines)
     groups = {}
@@ -87,7 +88,7 @@ def merge(lines, drains, rfmode="1", pre_layout=f"{{{PRE_LAYOUT}}}", prefix="Xrf
             kept.append(line)
             continue
         drain_net, gate, source_net, bulk = device["nodes"]
-        wanted = drains.get(device["model"] if rfmode == "1" else gate)
+        wanted = drains.get(gate, drains.get(device["model"]))
         if wanted is None:
             raise MergeError(f"no drain net given for {device['name']} ({device['model']}, gate {gate})")
         if source_net == wanted and drain_net != wanted:
@@ -107,7 +108,7 @@ def merge(lines, drains, rfmode="1", pre_layout=f"{{{PRE_LAYOUT}}}", prefix="Xrf
         groups[key].append(device)
 
     if not groups:
-        raise MergeError("the netlist holds no RF finger" if rfmode == "1" else "the netlist holds no switch finger")
+        raise MergeError(f"the netlist holds no finger of rfmode={rfmode}")
 
     merged = []
     for item in kept:
