@@ -232,27 +232,27 @@ mode-switch bench come next; signoff/pending lists them.
 
 ## CI time
 
-A clean clone's `.ci/run` with an empty HOME, at commit dd98181 on this
-8-core machine (the sources of every later commit are the same; only
-README, doc/ and one Makefile change and its revert follow), exited 0 in
-21.3 min of wall time (1280 s) and 122.5 CPU minutes (7350 s, user and
-system of every child process, as .ci/run prints them). It passed 249
-tests and ended with SIGNOFF PASS for penrix_core (lock, lef, pex, lvs,
-drc, spec and faults, 7 passed), SIGNOFF PASS for bypass_switch (the same
-seven) and SIGNOFF OPEN for penrix (65 of 66 spec items, the open one
-bound_s21_high as listed in signoff/pending; 6 of 6 faults).
+A clean clone's `.ci/run` with an empty HOME, at commit 6e0fcd6 on this
+8-core machine (later commits change only README), exited 0 in 21.6 min of
+wall time (1297 s) and 123.4 CPU minutes (7404 s, user and system of every
+child process, as .ci/run prints them). It passed 249 tests and ended with
+SIGNOFF PASS for penrix_core (lock, lef, pex, lvs, drc, spec and faults, 7
+passed), SIGNOFF PASS for bypass_switch (the same seven) and SIGNOFF OPEN
+for penrix (65 of 66 spec items, the open one bound_s21_high as listed in
+signoff/pending; 6 of 6 faults).
 
 That is over the bypass release's budget of 20 minutes and 120 CPU minutes.
-The same circuits, benches and configurations at commit dee5c11 ran in
-20.0 min and 112.0 CPU minutes, just within it, and a trial at commit
-8e5c80f, which ran the two drawn blocks' configurations beside the
-amplifier's, took 23.8 min and 134.5 CPU minutes with every bench's runs
-10 to 25% longer, the serial fault reruns included, so that trial was
-reverted. Every run printed the same figures. The machine's speed moved by
-about 10% between runs, and on the drawn path the CI sits at the budget's
-edge with no room: the bypass transients grew from 1017 to 1156-1291 s.
+The same circuits, benches and configurations ran in 20.0 min and 112.0 CPU
+minutes at commit dee5c11, just within it, and in 21.3 and 122.5 at
+dd98181. A trial at commit 8e5c80f, which ran the two drawn blocks'
+configurations beside the amplifier's, took 23.8 min and 134.5 CPU minutes
+with every bench's runs 10 to 25% longer, the serial fault reruns included,
+and was reverted. Every run printed the same figures. The machine's speed
+moved by about 10% between runs, and on the drawn path the CI sits at the
+budget's edge with no room: the bypass transients grew from 1017 to
+1156-1291 s.
 
-The table below is what .ci/run printed at dd98181 (scripts/bench_cpu.py).
+The table below is what .ci/run printed at 6e0fcd6 (scripts/bench_cpu.py).
 signoff records no CPU time for a run, so each figure is the wall time of a
 single-threaded ngspice run, from the creation of its logs to their last
 write, which is its CPU time when it has a core to itself and an upper bound
@@ -261,23 +261,23 @@ otherwise. "faults" counts the reruns of the planted faults.
 | configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | bypass_switch | switch_loss | 5 | 1 |  |  |  | 1 | 0.0 |
-| penrix | agreement | 1 | 224 |  |  |  | 224 | 3.7 |
-| penrix | bypass | 5 | 1156 |  |  |  | 1156 | 19.3 |
-| penrix | core_dc | 30 | 32 |  | 68 | 19 | 119 | 2.0 |
-| penrix | function | 5 | 252 |  |  |  | 252 | 4.2 |
-| penrix | headroom | 5 | 11 |  |  |  | 11 | 0.2 |
-| penrix | isolation | 5 | 34 |  |  |  | 34 | 0.6 |
-| penrix | model | 30 | 248 |  | 445 | 275 | 968 | 16.1 |
-| penrix | noise | 15 | 15 | 14 |  | 14 | 43 | 0.7 |
-| penrix | servo_loop | 5 | 15 |  |  |  | 15 | 0.3 |
-| penrix | sparam | 30 | 31 | 51 |  | 8 | 91 | 1.5 |
-| penrix | startup | 35 | 224 | 238 | 828 | 96 | 1386 | 23.1 |
-| penrix | supply | 5 | 11 |  |  |  | 11 | 0.2 |
-| penrix | twotone | 25 | 1001 |  | 1768 |  | 2769 | 46.2 |
-| penrix | wake | 5 | 30 |  |  |  | 30 | 0.5 |
-| penrix | zin | 5 | 25 |  |  |  | 25 | 0.4 |
-| penrix_core | core_startup | 5 | 63 |  |  |  | 63 | 1.1 |
-| all |  | 216 |  |  |  |  | 7200 | 120.0 |
+| penrix | agreement | 1 | 235 |  |  |  | 235 | 3.9 |
+| penrix | bypass | 5 | 1188 |  |  |  | 1188 | 19.8 |
+| penrix | core_dc | 30 | 21 |  | 88 | 21 | 130 | 2.2 |
+| penrix | function | 5 | 223 |  |  |  | 223 | 3.7 |
+| penrix | headroom | 5 | 13 |  |  |  | 13 | 0.2 |
+| penrix | isolation | 5 | 36 |  |  |  | 36 | 0.6 |
+| penrix | model | 30 | 298 |  | 457 | 276 | 1032 | 17.2 |
+| penrix | noise | 15 | 17 | 12 |  | 19 | 48 | 0.8 |
+| penrix | servo_loop | 5 | 13 |  |  |  | 13 | 0.2 |
+| penrix | sparam | 30 | 31 | 52 |  | 11 | 94 | 1.6 |
+| penrix | startup | 35 | 194 | 244 | 772 | 93 | 1303 | 21.7 |
+| penrix | supply | 5 | 9 |  |  |  | 9 | 0.2 |
+| penrix | twotone | 25 | 1005 |  | 1824 |  | 2829 | 47.2 |
+| penrix | wake | 5 | 28 |  |  |  | 28 | 0.5 |
+| penrix | zin | 5 | 21 |  |  |  | 21 | 0.3 |
+| penrix_core | core_startup | 5 | 50 |  |  |  | 50 | 0.8 |
+| all |  | 216 |  |  |  |  | 7252 | 120.9 |
 
 ## Commands
 
