@@ -31,8 +31,26 @@ build/model/lna_core.osdi: model/lna_core.va
 test: netlist model
 	python3 -m pytest -q tests
 
+# the sequencer through the kit's openroad flow, and its routed netlist compiled
+# for d_cosim with a copy of the kit's cell models that icarus accepts
+.PHONY: flow cosim
+
+FLOW_WORK := build/flow
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+include flow/Makefile.inc
+
+cosim: build/cosim/penrix_seq
+
+build/cosim/sg13g2_stdcell.v: penrix/icarus_cells.py
+	@mkdir -p build/cosim
+	python3 -m penrix.icarus_cells $@
+
+build/cosim/penrix_seq: benches/penrix_seq_cosim.v $(FLOW_WORK)/6_final.v build/cosim/sg13g2_stdcell.v
+	iverilog -o $@ $^ $(KIT_CELLS)/sg13g2_udp.v
+
 # the three configurations run whole; each runs even when one before it fails
-signoff: netlist model gds extract lef
+signoff: netlist model gds extract lef cosim
 	status=0; \
 	signoff run signoff/penrix_core.toml || status=$$?; \
 	signoff run signoff/bypass_switch.toml || status=$$?; \
@@ -69,7 +87,9 @@ plots: build/.setup
 	PYTHONPATH=. python3 scripts/plot_startup.py $(RUN) doc/plots/startup.png
 	PYTHONPATH=. python3 scripts/plot_twotone.py $(RUN) $(SWEEPS) doc/plots/twotone.png
 	PYTHONPATH=. python3 scripts/plot_iip3_histogram.py $(RUN) doc/plots/iip3_histogram.png
+	PYTHONPATH=. python3 scripts/plot_mode_switch.py $(RUN) doc/plots/mode_switch.png
 	$(MAKE) -s gds && python3 scripts/plot_layout.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
+	$(MAKE) -s doc/plots/penrix_seq_layout.png
 
 clean:
 	rm -rf build
@@ -148,3 +168,16 @@ switch_pre_layout_0: netlist model extract build/extracted/bypass_switch_pl0.spi
 	-signoff sim signoff/penrix.toml isolation --corner tt,ss,ff,sf,fs -j 5 \
 		-D bypass_merged=build/extracted/bypass_switch_pl0.spice --out $(PL0_RUNS)/isolation > $(PL0_RUNS)/isolation.txt 2>&1
 	grep -h '^row ' $(PL0_RUNS)/sparam.txt $(PL0_RUNS)/isolation.txt
+
+# the mode-switch bench at tt with the 4 GHz tone on throughout, outside ci: some
+# hours of simulation. sim exits non-zero when a row misses, and here the rows are
+# records, so the printed lines are what is kept
+CARRIER_RUNS := build/records/mode_switch_carrier
+
+.PHONY: mode_switch_carrier
+
+mode_switch_carrier: netlist model extract cosim
+	@mkdir -p $(CARRIER_RUNS)
+	-signoff sim signoff/penrix.toml mode_switch --corner tt --at carrier=1 \
+		--out $(CARRIER_RUNS)/sim > $(CARRIER_RUNS)/mode_switch.txt 2>&1
+	grep -h '^row ' $(CARRIER_RUNS)/mode_switch.txt

@@ -1018,3 +1018,45 @@ CI time on the drawn path
   change was reverted, as it could not be shown to help.
   Open: the CI is at its budget's edge; the budget of the sequencer's
   release (25 minutes and 150 CPU minutes) includes these benches.
+
+Sequencer and mode switch
+-------------------------
+
+Counter widths fixed in the RTL
+  The first cut of rtl/penrix_seq.sv held its microsecond and cycle counts
+  in 5 and 3 bits and compared them with casts of the parameters, so a
+  SETTLE_US of 32 or a BREAK_CYCLES of 9 would have wrapped without a
+  warning. Each counter is now as wide as its longest wait
+  ($clog2 of the largest wait plus one) and saturates. The flow's count
+  went from 23 to 24 flip-flops.
+
+The operating point before the logic
+  The mode-switch deck first released rst_n at 0.2 us and raised byp_req at
+  1 us, to save 16 us of transient. Its datasheet plot showed the drain at
+  0.3 V when the request came: the operating point is taken before d_cosim
+  first runs Icarus, with every control low, so the core was still waking
+  from power-down. A bridge level for unknown outputs did not change that,
+  because d_cosim's outputs start low, not unknown. The deck now starts at
+  power-up and waits for ready after reset (16.1 us at tt) before the
+  request, and prints the drain error at that ready with its own rows. The
+  entry peak at rfout, now from a settled amplifier, rose from 9.5 to
+  33.2 mV at tt. The run is 36 us and cost 116 CPU s at tt at 20 MHz and
+  227 s at 50 MHz, with the maximum step raised from 5 to 50 ns.
+
+Tone gain under gear integration
+  With the configuration's gear integration at the default reltol of 1e-4
+  the deck's 4 GHz gain in amplify mode read 9.62 dB at tt, against
+  9.72 dB with reltol 1e-5 in the same deck and 9.72 dB from the function
+  bench (signoff sim, one run each). The windows hold 32 time points per
+  period. Trapezoidal integration read 9.74 dB at the default reltol, and
+  reltol 1e-5 took 2.8 times the time points. The deck keeps gear at
+  1e-4, so its gains read about 0.1 dB low, which is on the safe side of
+  the 8 dB and -7 dB limits.
+
+Unknowns in the gate-level bench
+  The self-checking bench on the routed netlist first failed one check:
+  an output unknown at the first reset. A zero-delay gate netlist passes
+  an unknown through its delta cycles as the asynchronous reset strikes,
+  and the bench read the outputs within that time step. The bench now
+  reads each output change 1 ps later. The RTL never showed it, because
+  its default branch makes the outputs known on the first clock edge.

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from penrix.records import RecordError
 from plot_iip3_histogram import read_iip3_samples
+from plot_mode_switch import read_mode_switch
 from plot_noise import read_noise
 from plot_records import read_figures, run_label
 from plot_startup import read_startup
@@ -57,6 +58,15 @@ def test_startup_reads():
     assert drain[-1] == pytest.approx(0.54)
     assert gate[-1] == pytest.approx(0.44)
     assert traces["ff"][1][-1] == pytest.approx(1.32)
+
+
+def test_mode_switch_reads():
+    us, controls, drain, rfout, vdd = read_mode_switch(RUN)
+    assert us == pytest.approx([0, 1, 2, 3, 4])
+    assert vdd == pytest.approx(1.2)
+    assert controls["byp_on"] == pytest.approx([0, 0, 0, 1, 0])
+    assert controls["core_en"] == pytest.approx([0, 1, 0, 0, 1])
+    assert drain[1] == pytest.approx(0.6)
 
 
 def test_twotone_reads():

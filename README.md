@@ -39,7 +39,12 @@ drain at vss (power_down, inside the drawn core).
        |   +--------------------------------------------------------------------------+        |
        +-->| Cblk_in   Mser1   mid   Mser2   Cblk_out      Mshunt from mid to vss        |--------+
            +--------------------------------------------------------------------------+
-                                              ^ byp_on
+                                              ^ byp_on                 core_en to lna_core
+                                              |                        ^
+                                  +-----------+------------------------+-----+
+          clk, rst_n, byp_req --->| penrix_seq (SystemVerilog, routed by the  |---> ready
+          clk_mhz[5:0] ---------->| kit's OpenROAD flow)                      |
+                                  +-------------------------------------------+
 ```
 
 | byp_on | core_en | mode |
@@ -49,8 +54,9 @@ drain at vss (power_down, inside the drawn core).
 | high | high | not allowed: both paths on at once can oscillate near the gain peak |
 | low | low | off: the core is powered down and the path is open |
 
-The benches drive both controls at the supply's logic levels through 1 kohm.
-The sequencer that will drive them breaks before it makes (next release).
+The sequencer penrix_seq drives both controls and never lets both be high.
+The analog benches drive them at the supply's logic levels through 1 kohm,
+and the mode-switch bench drives them from the sequencer's routed netlist.
 
 ## Results
 
