@@ -272,9 +272,9 @@ the off bypass path 0.34%.
 Gain-step bypass
 ----------------
 
-The two controls set the mode. The sequencer of the next release drives
-them; until then the benches drive them at the supply's logic levels
-through 1 kohm.
+The two controls set the mode. The sequencer penrix_seq drives them (see
+Sequencer); the benches of a single mode drive them at the supply's logic
+levels through 1 kohm.
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +371,168 @@ S21 peak and 0.06 dB of NF at tt against the same networks without them, a
 pair of runs on the schematic path of the release before, not rerun on the
 drawn path.
 
+Sequencer
+---------
+
+penrix_seq (rtl/penrix_seq.sv) makes the mode changes from the receiver's
+system clock. byp_req passes a two-flop synchroniser, and every output
+comes from a flip-flop. The sequencer breaks before it makes and holds
+ready low through every transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the receiver's system clock, 20 to 50 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released on a clock edge
+   * - byp_req
+     - in
+     - high for bypass, asynchronous to clk
+   * - clk_mhz[5:0]
+     - in
+     - the clock frequency in MHz, rounded up; under 20 counts as 63
+   * - byp_on
+     - out
+     - to bypass_switch
+   * - core_en
+     - out
+     - to lna_core
+   * - ready
+     - out
+     - the amplifier's output may be used
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition
+     - Sequence
+   * - reset
+     - core_en high, byp_on and ready low at once; ready rises 16 us after
+       the release
+   * - to bypass
+     - ready and core_en fall; 4 cycles later byp_on rises; 1 us and one
+       cycle later ready rises
+   * - to amplify
+     - ready and byp_on fall; 4 cycles later core_en rises; 16 us and one
+       cycle later ready rises
+
+Both waits are counted in microseconds from a prescaler that divides the
+clock by clk_mhz, so they last the same time at every clock frequency. A
+request reaches the outputs two to three cycles after its edge. The settle
+of 16 us is 1.59 times the core's worst wake from power-down (10.09 us at
+the slow-cold crossing, ``make crossings`` on the schematic bypass path),
+and the bypass wait of 1 us covers the path's channels moving from vdd to
+vss through 20 kohm into 5.7 pF (0.57 us for five time constants).
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk
+     - settle
+     - byp_req to ready, to amplify
+     - byp_req to ready, to bypass
+   * - 20 MHz
+     - 16.05 us
+     - 16.37 us
+     - 1.38 us
+   * - 50 MHz
+     - 16.02 us
+     - 16.15 us
+     - 1.15 us
+
+The settle is the self-checking testbench's shortest (seq_bench, RTL), and
+the times from byp_req are the mode-switch bench's at tt on the extracted
+amplifier with the routed netlist acting (same run).
+
+The kit's stock OpenROAD flow hardens the block (flow/run.sh): 174 cells,
+24 of them flip-flops, in 2700 um^2 of cells on a die of 150 by 150 um,
+which the stock power grid needs. At 50 MHz with a 5% derate the routed
+block has setup and hold slack of 12.89 and 0.418 ns at the slow corner
+(1.08 V, 125 C) and 13.38 and 0.145 ns at the fast corner (1.32 V, -40 C),
+and zero routing DRC, antenna and unrouted counts (the flow bench, same
+run). The routing DRC count is the detailed router's, which skips the
+kit's via-enclosure rules written as LEF58 properties. The kit's KLayout
+DRC and an LVS of the routed block are not run (the flow's make lvs fails
+as installed), and the block has no metal fill.
+
+.. image:: plots/penrix_seq_layout.png
+
+Switching modes
+---------------
+
+The mode-switch bench runs penrix_lna as extracted transistors with the
+sequencer's routed netlist acting through d_cosim and Icarus. It starts at
+power-up, waits for ready after reset, goes to bypass and back, and
+switches a -30 dBm 4 GHz tone on for 20 ns at ready after entry, 1 us
+later and at ready after the return. Its figures are from the extracted
+core and path, at 20 MHz at every corner and at 50 MHz at tt (same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst at 20 MHz
+     - tt, 50 MHz
+   * - time with byp_on and core_en both above a tenth of vdd
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
+   * - drain error at ready after reset, % of vdd/2
+     - at most 2%
+     - 0.80%
+     - 1.07% (ff)
+     - 0.80%
+   * - drain error at ready after the return, % of vdd/2
+     - at most 2%
+     - 0.80%
+     - 1.07% (ff)
+     - 0.80%
+   * - core_en to ready over the wake in the same run
+     - at least 1.5
+     - 3.21
+     - 1.93 (ss)
+     - 3.20
+   * - bypass gain at ready
+     - -7 to -1 dB
+     - -4.90 dB
+     - -6.04 dB (ss)
+     - -4.90 dB
+   * - bypass gain change from ready to 1 us later
+     - at most 1 dB
+     - 0.000 dB
+     - 0.001 dB (ss)
+     - 0.000 dB
+   * - amplify gain at ready after the return
+     - at least 8 dB
+     - 9.62 dB
+     - 8.91 dB (ss)
+     - 9.62 dB
+   * - peak at rfout from byp_req to ready, entry
+     - at most 200 mV
+     - 33.2 mV
+     - 85.1 mV (ff)
+     - 33.2 mV
+   * - peak at rfout from byp_req to ready, return
+     - at most 200 mV
+     - 0.56 mV
+     - 0.89 mV (ff)
+     - 0.56 mV
+
+The gains are transducer gains from the tone's quadratures over 40
+periods. Under the bench's gear integration they read about 0.1 dB under
+the function bench (9.62 against 9.72 dB at tt).
+
+.. image:: plots/mode_switch.png
+
 Start-up and the servo
 ----------------------
 
@@ -455,8 +617,16 @@ Application notes
   capacitance. A layout of the pair whose in-cell capacitance differs from
   that estimate by more than 25% either way is outside the bound that was
   run (see In-device capacitance).
-- The release holds no logic. byp_on and core_en must never be high
-  together; the sequencer of the next release breaks before it makes.
+- byp_on and core_en must never be high together. penrix_seq breaks before
+  it makes. An asynchronous reset from bypass is the one exception: it
+  clears byp_on and sets core_en in the same instant, so the two flops'
+  skew decides the order.
+- clk_mhz must be the clock frequency rounded up to whole MHz. A lower
+  setting shortens every wait in proportion: at 50 MHz a setting of 31 or
+  less gives a settle under the 10.09 us worst wake.
+- A request that flips during a 4-cycle break lets the break run out, so
+  byp_on or core_en can be high for one cycle before the sequencer follows
+  the request.
 - In amplify and off modes byp_off holds the path's channels at vdd behind
   its DC blocks; on each change of byp_on they move between vdd and vss
   through 20 kohm into 5.7 and 3.6 pF, a time constant of about 0.1 us.

@@ -1060,3 +1060,13 @@ Unknowns in the gate-level bench
   and the bench read the outputs within that time step. The bench now
   reads each output change 1 ps later. The RTL never showed it, because
   its default branch makes the outputs known on the first clock edge.
+
+The run with the carrier throughout
+  ``make mode_switch_carrier`` runs the mode-switch deck at tt with the
+  4 GHz tone on for the whole 36 us, at 20 and at 50 MHz. It was started
+  and stopped after 13 minutes, unfinished, to keep the machine free for
+  the clean-clone CI run. The deck's first, 20 us version took 93 s for
+  20350 time points at tt, 4.6 ms each; at the 32 points per period that the tone
+  windows hold, 36 us of carrier is about 4.6 million points, some six
+  hours for each clock. Its results are not recorded. Open: the run is to
+  be made on a machine that can give it those hours.

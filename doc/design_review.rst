@@ -188,9 +188,7 @@ run still to come is also listed in signoff/pending.
        s21_ripple and s21_ripple_high), and sparam prints k_s21_product and the pair's
        capacitance at each value (doc/design_notes.rst).
 
-The gain-step bypass is covered by the findings below. DR20 (the
-sequencer's settle count) comes with the sequencer, which signoff/pending
-lists; the wake bench below measures the time that DR20 sizes the count on.
+The gain-step bypass and its sequencer are covered by the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +208,11 @@ lists; the wake bench below measures the time that DR20 sizes the count on.
        amplify, each series switch with its own gate feed.
      - Every amplify row of sparam, noise, twotone and function runs with
        bypass_switch attached and off, at every corner in CI. Own row
-       isolation (isolation bench, 1 to 10 GHz) at every corner. The
-       break-before-make check comes with the mode-switch bench
-       (signoff/pending, mode_switch).
+       isolation (isolation bench, 1 to 10 GHz) at every corner. Own rows
+       mode_overlap and mode_overlap_50mhz (mode_switch bench, the routed
+       sequencer acting through d_cosim) at every corner at 20 MHz and at
+       tt at 50 MHz, and the seq_bench and seq_bench_gate checks of the
+       order of every transition.
    * - DR19
      - In bypass at +3 dBm the Cdc-L1-gn branch rings near 6 GHz, gn swings
        0.6 to 1.0 V about 0 V and the off pair conducts on the peaks.
@@ -222,12 +222,32 @@ lists; the wake bench below measures the time that DR20 sizes the count on.
      - bypass prints the off pair's peak vgs and vsg against their
        thresholds at +3 dBm, own rows off_pair_vgs and off_pair_vsg at
        every corner in CI.
+   * - DR20
+     - A fixed settle count lasts 4.2 us at 50 MHz if sized for 20 MHz and
+       34 us at 20 MHz if sized for 50 MHz, and the wake from power-down
+       (about 10 us) is slower than the cold start-up.
+     - serious
+     - The settle is 16 us, counted in microseconds from a prescaler that
+       divides the clock by the receiver's clk_mhz setting: 1.59 times the
+       worst wake (10.09 us, slow-cold crossing) and within 20 us. Reset
+       leaves ready low until a full settle has passed.
+     - mode_switch prints the wake and the settle over it (own rows
+       mode_settle_over_wake, mode_return_time, mode_drain_error,
+       mode_reset_settle and mode_reset_drain_error) at every corner at
+       20 MHz and at tt at 50 MHz. seq_bench and seq_bench_gate at 20 and
+       50 MHz (own rows seq_settle_20mhz, seq_settle_50mhz,
+       seq_return_20mhz, seq_return_50mhz), and the planted fault
+       seq_settle_clock.
    * - DR22
      - The mode-switch bench with a carrier costs about 5 x 10^4 CPU s at
        five corners.
      - serious
-     - In CI the transitions run without a carrier, with tone windows.
-     - Comes with the mode-switch bench (signoff/pending, mode_switch).
+     - In CI the transitions run without a carrier, with 20 ns tone windows.
+       ``make mode_switch_carrier`` runs it at tt with the tone on
+       throughout.
+     - mode_switch at every corner in CI. The carrier run was started and
+       stopped unfinished after 13 minutes; it is not recorded
+       (doc/design_notes.rst).
    * - DR23
      - The bound's S21 row was to fall from 8.2 to 8.0 dB with the path
        attached, an easing of a row that the release met.
@@ -293,7 +313,8 @@ lists; the wake bench below measures the time that DR20 sizes the count on.
        transistor two-tone are shorter, and the README gives a per-bench
        CPU table from the clean-clone run.
      - The clean-clone .ci/run, which prints its wall and CPU time and the
-       table (scripts/bench_cpu.py).
+       table (scripts/bench_cpu.py), against 25 minutes and 150 CPU
+       minutes with the sequencer (README, CI time).
    * - DR30
      - One two-tone level leaves the slope check without its second level,
        and the model's floor run has no model of the bypass.
@@ -302,7 +323,9 @@ lists; the wake bench below measures the time that DR20 sizes the count on.
        with the switches, the clamp and the drain switch as linear
        resistors and capacitors at their operating point.
      - Own rows bypass_im3_slope and bypass_floor at every corner in CI.
-       The two windows of the mode-switch deck come with that bench.
+       Own rows mode_bypass_gain, mode_bypass_gain_later and
+       mode_bypass_drift from two windows of the mode_switch deck, at
+       every corner at 20 MHz and at tt at 50 MHz.
 
 Second review
 -------------

@@ -171,6 +171,7 @@ of the project, and whose row must then fail.
 | shunt_gate_on_byp_on | the path's midpoint shunt fed from byp_on instead of its inverse, in the schematic and the layout | bypass_s21_low |
 | layout_drain_via | the via row between the Metal3 and Metal4 drain bars left out (signoff/penrix_core.toml) | lvs |
 | switch_drain_via | the via of the input series switch's first drain strip left out (signoff/bypass_switch.toml) | lvs |
+| seq_settle_clock | the sequencer's microsecond prescaler counting 20 cycles whatever clk_mhz says | seq_failures |
 
 ## The drawn core
 
@@ -233,8 +234,99 @@ the same merge at pre_layout=0, outside CI (doc/design_notes.rst).
 
 ![bypass_switch](doc/plots/bypass_switch_layout.png)
 
-This release holds no logic. The sequencer with its OpenROAD flow and the
-mode-switch bench come next; signoff/pending lists them.
+## The sequencer
+
+penrix_seq (rtl/penrix_seq.sv) makes the mode changes from the receiver's
+system clock, 20 to 50 MHz. It breaks before it makes, so the bypass path
+and a working amplifier are never on together, and it holds ready low
+through every transition. Its outputs come straight from flip-flops.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the receiver's system clock, 20 to 50 MHz |
+| rst_n | in | asynchronous reset, active low, released on a clock edge |
+| byp_req | in | bypass request, asynchronous to clk, through a two-flop synchroniser |
+| clk_mhz[5:0] | in | the clock frequency in whole MHz, rounded up; under 20 counts as 63 |
+| byp_on | out | bypass path on |
+| core_en | out | core powered up |
+| ready | out | the amplifier's output may be used |
+
+| transition | sequence | time at 20 MHz |
+|---|---|---|
+| reset | core_en high, byp_on and ready low at once; ready rises 16 us after release | 16.1 us |
+| to bypass | ready and core_en fall, byp_on rises 4 cycles later, ready rises 1 us after that | 1.38 us from byp_req |
+| to amplify | ready and byp_on fall, core_en rises 4 cycles later, ready rises 16 us after that | 16.37 us from byp_req |
+
+The 16 us settle is counted in microseconds from a prescaler that divides
+the clock by clk_mhz, so it lasts the same time at every clock frequency.
+It is 1.59 times the worst wake of the core from power-down (10.09 us at
+the slow-cold crossing, from `make crossings` on the schematic bypass path),
+and the return stays within 20 us. The settle waits end at once when the request changes, and the
+4-cycle breaks always run out, so a request that flips mid-sequence ends
+in a defined state and then follows the request.
+
+The kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2)
+hardens the block through flow/run.sh: synthesis with Yosys's read_slang,
+placement, clock tree and routing on a 150 by 150 um die (the stock power
+grid needs it), with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners, a 5% derate and a 50 MHz clock. The routed block has 174 cells
+(24 flip-flops) in 2700 um^2, zero routing DRC and antenna violations, and
+setup and hold slack of 12.89 and 0.418 ns at the slow corner and 13.38 and
+0.145 ns at the fast one (`make flow`, timed on the routed database with
+the flow's own extracted parasitics, one corner at a time).
+
+![penrix_seq](doc/plots/penrix_seq_layout.png)
+
+The sequencer has no configuration of its own. Its checks are command
+benches of signoff/penrix.toml with no corners:
+
+| bench | what it runs | rows |
+|---|---|---|
+| seq_bench | the self-checking testbench (tb/penrix_seq_tb.sv) on the RTL at 20 and 50 MHz, around a behavioural model of the analog side whose drain settles 10.09 us after core_en rises and whose path settles 0.6 us after byp_on rises | no failed check, at least 1000 checks, return within 20 us, settle at least 15.14 us |
+| seq_reset | the reset test (tb/penrix_seq_reset_tb.sv) from power-up with every flop unknown, clock running and stopped, at 20 and 50 MHz | no failed check, no unknown output from one cycle after reset on |
+| seq_bench_gate, seq_reset_gate | both on the flow's routed netlist with the kit's cell models | the same |
+| flow | flow/run.sh from the RTL to the routed block | setup and hold slack at least 0 at both corners, zero DRC, antenna and unrouted counts |
+
+The planted fault tests/faults/seq_settle_clock.patch makes the prescaler
+count 20 cycles whatever clk_mhz says, so the settle lasts 6.4 us at
+50 MHz; the bench fails it with 73 failed checks.
+
+## Switching modes
+
+The mode-switch bench (benches/mode_switch.sp) runs penrix_lna as
+extracted transistors with the sequencer acting in the same ngspice run:
+the flow's routed netlist through d_cosim and Icarus, with a copy of the
+kit's cell models that Icarus compiles (penrix/icarus_cells.py, built by
+`make cosim`). The clock, reset and request come from sources with 0.5 ns
+edges through 50 ohm and enter the logic at half the supply. The run
+starts at power-up with every control low, waits for ready after reset,
+goes to bypass and back to amplify, and switches a -30 dBm 4 GHz tone on
+for 20 ns at ready after entry, 1 us later and at ready after the return.
+It runs at 20 MHz at every corner and once at 50 MHz at tt.
+
+| row | limit | tt, 20 MHz | worst, 20 MHz (corner) | tt, 50 MHz |
+|---|---|---|---|---|
+| byp_on and core_en both above a tenth of vdd | 0 ns | 0 ns | 0 ns | 0 ns |
+| rst_n released to ready | 15.14 to 20 us | 16.12 us | 16.12 us | 16.05 us |
+| drain error at ready after reset | at most 2% of vdd/2 | 0.80% | 1.07% (ff) | 0.80% |
+| byp_req to ready, entry | at most 2 us | 1.38 us | 1.38 us | 1.15 us |
+| byp_req to ready, return | at most 20 us | 16.37 us | 16.37 us | 16.15 us |
+| drain error at ready after the return | at most 2% of vdd/2 | 0.80% | 1.07% (ff) | 0.80% |
+| core_en to ready over the wake in the same run | at least 1.5 | 3.21 | 1.93 (ss) | 3.20 |
+| bypass gain at ready | -7 to -1 dB | -4.90 dB | -6.04 dB (ss) | -4.90 dB |
+| bypass gain 1 us later | -7 to -1 dB | -4.90 dB | -6.04 dB (ss) | -4.90 dB |
+| bypass gain change from ready to 1 us later | at most 1 dB | 0.000 dB | 0.001 dB (ss) | 0.000 dB |
+| amplify gain at ready after the return | at least 8 dB | 9.62 dB | 8.91 dB (ss) | 9.62 dB |
+| peak at rfout, entry | at most 200 mV | 33.2 mV | 85.1 mV (ff) | 33.2 mV |
+| peak at rfout, return | at most 200 mV | 0.56 mV | 0.89 mV (ff) | 0.56 mV |
+
+The gains read about 0.1 dB under the function bench's (doc/design_notes.rst).
+`make mode_switch_carrier` runs the same bench at tt with the tone on
+throughout; it was started and stopped after 13 minutes, unfinished, and
+at the coarse run's cost per time point its 36 us would take about six
+hours. Its results are not recorded.
+
+![mode switch](doc/plots/mode_switch.png)
 
 ## CI time
 
@@ -288,7 +380,9 @@ otherwise. "faults" counts the reruns of the planted faults.
 ## Commands
 
 The main job builds the netlists, draws and extracts lna_core and
-bypass_switch, and runs the whole sign-off on the three configurations
+bypass_switch, hardens the sequencer through the kit's OpenROAD flow and
+compiles its routed netlist for d_cosim, and runs the whole sign-off on the
+three configurations
 (signoff/penrix.toml for the amplifier, signoff/penrix_core.toml for the
 drawn core, signoff/bypass_switch.toml for the drawn bypass path):
 
@@ -309,6 +403,8 @@ create what xschem needs in HOME. The tools come from the machine:
 | KLayout's Python module (`$PYTHON_EXE`) | draws lna_core and bypass_switch from the kit's PCells (layout/lna_core.py, layout/bypass_switch.py) and writes their LEFs (layout/lef.py) |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | OpenVAF | compiles the core's Verilog-A model (model/lna_core.va) to build/model/lna_core.osdi (`make model`) |
+| Icarus Verilog (iverilog, vvp) | the sequencer's testbench and reset test, and its routed netlist inside ngspice through d_cosim (ngspice's own ivlng module) |
+| Yosys, OpenROAD and ORFS at `$FLOW_HOME` | the kit's stock flow that hardens penrix_seq (flow/run.sh, `make flow`) |
 | Python 3 with NumPy, pytest and Matplotlib | the bench post scripts, the model's fit, the merges of the extracted RF and switch fingers, the error budget, the unit tests and the plots |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
@@ -316,7 +412,10 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
 which CI prints after the run. While designing, run one bench at one corner,
 for example `signoff sim signoff/penrix.toml sparam --corner tt`.
 
-`make lef` writes the drawn blocks' LEF abstracts. Outside CI, `make
+`make lef` writes the drawn blocks' LEF abstracts, `make flow` runs the
+sequencer's flow into build/flow and `make cosim` compiles its routed
+netlist for d_cosim. Outside CI, `make mode_switch_carrier` runs the
+mode-switch bench with the tone on throughout, `make
 switch_pre_layout_0` records the bypass path's rows at pre_layout=0, `make
 crossings` runs each block's shortest benches at the crossings of the
 specification's ranges and writes doc/crossings.rst,
@@ -329,12 +428,15 @@ same records.
 
 | path | contents |
 |---|---|
+| rtl/ | the sequencer, penrix_seq, in SystemVerilog |
+| tb/ | its self-checking testbench, reset test and the behavioural model of the analog side |
+| flow/ | the flow script, configuration, constraints and reports of the sequencer, and its layout plot |
 | xschem/ | leaf cells: input_match, rf_pair, bias_mirror, servo, decap, power_down, output_match, bypass_switch, and the coil symbol |
 | spice/ | levels above the leaves (lna_core, penrix_lna) and the coil model |
 | layout/ | the scripts that draw lna_core and bypass_switch, their shared drawing helpers and the LEF writer |
-| benches/ | ngspice decks, one per bench |
+| benches/ | ngspice decks, one per bench, and the sequencer's wrapper for d_cosim |
 | model/ | the Verilog-A model of the core |
-| penrix/ | measurement code run by the benches (IIP3 extractor, single-tone gain, core coefficient fit, bypass records, noise shares), the model's fit and its command benches (model, agreement), the error budget, the sweeps and the merges of the extracted RF and switch fingers |
+| penrix/ | measurement code run by the benches (IIP3 extractor, single-tone gain, core coefficient fit, bypass records, noise shares), the model's fit and its command benches (model, agreement), the error budget, the sweeps, the merges of the extracted RF and switch fingers, the sequencer's bench runner and the Icarus copy of the kit's cell models |
 | scripts/ | plots, the crossing runner and the per-bench CPU table |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
