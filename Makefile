@@ -169,15 +169,22 @@ switch_pre_layout_0: netlist model extract build/extracted/bypass_switch_pl0.spi
 		-D bypass_merged=build/extracted/bypass_switch_pl0.spice --out $(PL0_RUNS)/isolation > $(PL0_RUNS)/isolation.txt 2>&1
 	grep -h '^row ' $(PL0_RUNS)/sparam.txt $(PL0_RUNS)/isolation.txt
 
-# the mode-switch bench at tt with the 4 GHz tone on throughout, outside ci: some
-# hours of simulation. sim exits non-zero when a row misses, and here the rows are
-# records, so the printed lines are what is kept
+# the mode-switch bench at tt with the 4 GHz tone on, outside ci: the run split in
+# its three phases (benches/mode_switch.sp, carrier), each on a core of its own, at
+# 20 MHz and the two switching phases at 50 MHz, about three hours. carrier=1, the
+# whole run in one, takes about six. sim exits non-zero when a row misses, and here
+# the rows are records, so the printed lines are what is kept
 CARRIER_RUNS := build/records/mode_switch_carrier
+CARRIER_PHASES := 2:20e6 3:20e6 4:20e6 3:50e6 4:50e6
 
 .PHONY: mode_switch_carrier
 
 mode_switch_carrier: netlist model extract cosim
 	@mkdir -p $(CARRIER_RUNS)
-	-signoff sim signoff/penrix.toml mode_switch --corner tt --at carrier=1 \
-		--out $(CARRIER_RUNS)/sim > $(CARRIER_RUNS)/mode_switch.txt 2>&1
-	grep -h '^row ' $(CARRIER_RUNS)/mode_switch.txt
+	for phase in $(CARRIER_PHASES); do \
+		name=phase$${phase%%:*}_$${phase##*:}; \
+		signoff sim signoff/penrix.toml mode_switch --corner tt -j 1 \
+			--at carrier=$${phase%%:*} --at fclk=$${phase##*:} \
+			--out $(CARRIER_RUNS)/$$name > $(CARRIER_RUNS)/$$name.txt 2>&1 & \
+	done; wait
+	grep -H -E '^(row |[a-z_]+ = )' $(CARRIER_RUNS)/*.txt $(CARRIER_RUNS)/*/mode_switch/*/run.log

@@ -39,6 +39,7 @@ mode_switch: amplify, bypass and amplify again with the sequencer acting
 .csparam window_return={window_return}
 .csparam tone_emf={tone_emf}
 .csparam stop={stop}
+.csparam carrier={carrier}
 
 * supply and reference, held at their final values
 vsupply supply 0 dc {vdd}
@@ -80,13 +81,28 @@ rbyp_on byp_on_drive byp_on 1k
 rcore_en core_en_drive core_en 1k
 cready ready 0 10f
 
-* 4 GHz tone in the windows only, from the 50 ohm port; carrier=1 keeps it on
-* throughout, a run of hours kept out of ci
+* 4 GHz tone in the windows only, from the 50 ohm port. Outside ci, carrier
+* keeps it on as well: 1 throughout, 2 from the start to the entry request,
+* 3 from there to the return request, 4 from there to the end, each with
+* 1 ns ramps. At about 34 time points a period, the whole run takes some six
+* hours of one core, and phases 2 and 4 about three each
 vwindow window 0 dc 0 pwl(
 + {window_entry} 0 {window_entry + 1n} 1 {window_entry + 19n} 1 {window_entry + 20n} 0
 + {window_later} 0 {window_later + 1n} 1 {window_later + 19n} 1 {window_later + 20n} 0
 + {window_return} 0 {window_return + 1n} 1 {window_return + 19n} 1 {window_return + 20n} 0)
-btone tone 0 v = {tone_emf}*max(v(window), {carrier})*sin(2*pi*4e9*time)
+.if (carrier == 0)
+btone tone 0 v = {tone_emf}*v(window)*sin(2*pi*4e9*time)
+.else
+.param carrier_from={carrier == 3 ? req_on : (carrier == 4 ? req_off : 0)}
+.param carrier_to={carrier == 2 ? req_on : (carrier == 3 ? req_off : stop)}
+vcarrier carrier_on 0 dc 0 pwl({carrier_from} 0 {carrier_from + 1n} 1 {carrier_to - 1n} 1 {carrier_to} 0)
+btone tone 0 v = {tone_emf}*max(v(window), v(carrier_on))*sin(2*pi*4e9*time)
+* the drain through 2 ns, so that the carrier's swing on it (tens of mV)
+* stays out of the 2% band that the settle figures read
+bdrain drain_copy 0 v = v(xdut.out)
+rdrain drain_copy drain_slow 2k
+cdrain drain_slow 0 1p
+.endif
 rsource tone rfin 50
 rload rfout 0 50
 
@@ -100,14 +116,22 @@ bquadrature rfout_cos 0 v = v(rfout)*cos(2*pi*4e9*time)
 set num_threads=1
 
 save v(clk) v(byp_req) v(byp_on) v(core_en) v(ready) v(rfout) v(vdd) v(xdut.out) v(rfout_sin) v(rfout_cos)
+set drain = "v(xdut.out)"
+if carrier > 0
+  save v(drain_slow)
+  set drain = "v(drain_slow)"
+end
 tran 1n $&stop 0 50n
-set wr_singlescale
-wrdata mode_switch_record.txt v(byp_req) v(core_en) v(byp_on) v(ready) v(xdut.out) v(rfout)
+* the record, left out under the carrier, where it would be hundreds of MB
+if carrier = 0
+  set wr_singlescale
+  wrdata mode_switch_record.txt v(byp_req) v(core_en) v(byp_on) v(ready) v(xdut.out) v(rfout)
+end
 
 * ready after reset, and the drain then
 let half = v(vdd)[0]/2
 meas tran ready_reset when v(ready)=$&half rise=1 from=$&release
-meas tran drain_at_reset find v(xdut.out) at=$&ready_reset
+meas tran drain_at_reset find $drain at=$&ready_reset
 meas tran supply_at_reset find v(vdd) at=$&ready_reset
 let reset_us = 1e6*(ready_reset - release)
 let reset_drain_error_pct = 100*abs(drain_at_reset - supply_at_reset/2)/(supply_at_reset/2)
@@ -131,7 +155,7 @@ let overlap_ns = 1e9*mean(dt*both[0, steps - 2])*(steps - 1)
 echo "overlap_ns = $&overlap_ns"
 
 * drain against vdd/2 when ready rises after the return
-meas tran drain_at_ready find v(xdut.out) at=$&ready_return
+meas tran drain_at_ready find $drain at=$&ready_return
 meas tran supply_at_ready find v(vdd) at=$&ready_return
 let drain_error_pct = 100*abs(drain_at_ready - supply_at_ready/2)/(supply_at_ready/2)
 echo "drain_error_pct = $&drain_error_pct"
@@ -140,7 +164,7 @@ echo "drain_error_pct = $&drain_error_pct"
 * wake bench, against the settle that the sequencer counts
 meas tran core_on when v(core_en)=$&half rise=1 from=$&req_off
 let waking = (time ge core_on)*(time le window_return)
-let outside = waking*(abs(v(xdut.out) - v(vdd)/2) gt 0.02*v(vdd))
+let outside = waking*(abs($drain - v(vdd)/2) gt 0.02*v(vdd))
 let settled_at = vecmax(time*outside)
 let wake_us = 1e6*(settled_at - core_on)
 let settle_over_wake = (ready_return - core_on)/(settled_at - core_on)

@@ -22,8 +22,9 @@ def main(run, output):
     figure, axes = plt.subplots(2, 2, figsize=(8.0, 4.8), sharex="col", height_ratios=(3, 2),
                                 width_ratios=(2, 3))
 
-    # entry in close-up, then the whole run with the return
-    spans = ((0.9, 2.6), (0, us[-1]))
+    # entry in close-up from the request's first rise, then the whole run with the return
+    entry = us[(controls["byp_req"] > 0.5).argmax()]
+    spans = ((entry - 0.3, entry + 2.7), (0, us[-1]))
     for column, (start, stop) in enumerate(spans):
         levels, node = axes[0, column], axes[1, column]
         for offset, name in enumerate(reversed(CONTROLS)):
@@ -32,7 +33,7 @@ def main(run, output):
         levels.set_yticks([])
         node.axhspan(0.49 * vdd, 0.51 * vdd, color="0.9")
         node.plot(us, drain, color="k", linewidth=1)
-        node.set_ylim(-0.05, 0.75 * vdd)
+        node.set_ylim(-0.05, 1.05 * vdd)
         node.set_xlim(start, stop)
         node.set_xlabel("time (us)")
     axes[1, 0].set_ylabel("out (V)")
