@@ -172,8 +172,8 @@ switch_pre_layout_0: netlist model extract build/extracted/bypass_switch_pl0.spi
 # the mode-switch bench at tt with the 4 GHz tone on, outside ci: the run split in
 # its three phases (benches/mode_switch.sp, carrier), each on a core of its own, at
 # 20 MHz and the two switching phases at 50 MHz, about three hours. carrier=1, the
-# whole run in one, takes about six. sim exits non-zero when a row misses, and here
-# the rows are records, so the printed lines are what is kept
+# whole run in one, takes about six. records/mode_switch_carrier.toml gives the
+# deck the hours and no rows; sim's printed figures are what is kept
 CARRIER_RUNS := build/records/mode_switch_carrier
 CARRIER_PHASES := 2:20e6 3:20e6 4:20e6 3:50e6 4:50e6
 
@@ -183,8 +183,8 @@ mode_switch_carrier: netlist model extract cosim
 	@mkdir -p $(CARRIER_RUNS)
 	for phase in $(CARRIER_PHASES); do \
 		name=phase$${phase%%:*}_$${phase##*:}; \
-		signoff sim signoff/penrix.toml mode_switch --corner tt -j 1 \
+		signoff sim records/mode_switch_carrier.toml mode_switch_carrier --corner tt -j 1 \
 			--at carrier=$${phase%%:*} --at fclk=$${phase##*:} \
 			--out $(CARRIER_RUNS)/$$name > $(CARRIER_RUNS)/$$name.txt 2>&1 & \
 	done; wait
-	grep -H -E '^(row |[a-z_]+ = )' $(CARRIER_RUNS)/*.txt $(CARRIER_RUNS)/*/mode_switch/*/run.log
+	grep -H -E '^[a-z_]+ = ' $(CARRIER_RUNS)/*/spec/mode_switch_carrier/*/run.log

@@ -20,7 +20,7 @@ the bias, the servo and the decoupling, and the drawn bypass_switch the
 gain-step bypass path. The coils stay outside both.
 
 Every figure on this page comes from the clean-clone CI run at commit
-dee5c11 on 2026-12-24 (``signoff run`` of the three configurations; every
+b0d05f0 on 2026-12-24 (``signoff run`` of the three configurations; every
 specification item passed, and of the project's own rows only
 bound_s21_high is open, as signoff/pending lists), unless the row names
 another run. The amplifier's rows run on the project's extractions of the
@@ -532,6 +532,14 @@ periods. Under the bench's gear integration they read about 0.1 dB under
 the function bench (9.62 against 9.72 dB at tt).
 
 .. image:: plots/mode_switch.png
+
+The plot is the tt run at 20 MHz (scripts/plot_mode_switch.py on its
+record): the controls over the supply, and the shared drain (out), held at
+vss by the drain switch in bypass. As core_en falls, out jumps towards vdd
+for about 3 ns before the switch takes it. As core_en rises, out climbs
+near vdd for about half a microsecond, falls to about 0.1 V and is brought
+to vdd/2 by the servo, within 2% some 5 us after core_en (wake_us at tt).
+The grey band is vdd/2 within 2% of itself.
 
 Start-up and the servo
 ----------------------
