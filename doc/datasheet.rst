@@ -531,6 +531,14 @@ The gains are transducer gains from the tone's quadratures over 40
 periods. Under the bench's gear integration they read about 0.1 dB under
 the function bench (9.62 against 9.72 dB at tt).
 
+With the tone on through each phase of the same run, a record outside CI
+(``make mode_switch_carrier`` at commit 25c575e, extracted, tt, one run a
+phase, the drain read through a 2 ns filter): drain error at ready 0.96%
+after reset (20 MHz) and after the return (20 and 50 MHz), entry and return times
+and bypass gains as above, amplify gain 9.63 dB, and peaks at rfout of
+59.4 mV on entry and 30.3 mV on the return, which hold the tone's own
+30 mV in amplify.
+
 .. image:: plots/mode_switch.png
 
 The plot is the tt run at 20 MHz (scripts/plot_mode_switch.py on its

@@ -1061,12 +1061,53 @@ Unknowns in the gate-level bench
   reads each output change 1 ps later. The RTL never showed it, because
   its default branch makes the outputs known on the first clock edge.
 
-The run with the carrier throughout
-  ``make mode_switch_carrier`` runs the mode-switch deck at tt with the
-  4 GHz tone on for the whole 36 us, at 20 and at 50 MHz. It was started
-  and stopped after 13 minutes, unfinished, to keep the machine free for
-  the clean-clone CI run. The deck's first, 20 us version took 93 s for
-  20350 time points at tt, 4.6 ms each; at the 32 points per period that the tone
-  windows hold, 36 us of carrier is about 4.6 million points, some six
-  hours for each clock. Its results are not recorded. Open: the run is to
-  be made on a machine that can give it those hours.
+The runs with the carrier on
+  The first ``make mode_switch_carrier`` ran the mode-switch deck at tt
+  with the 4 GHz tone on for the whole 36 us, at 20 and at 50 MHz. It was
+  stopped after 13 minutes, unfinished, to keep the machine free for the
+  clean-clone CI run. A 200 ns probe of the deck with the tone on took
+  117 s for 26979 time points, 4.35 ms each and 34 a period, so the whole
+  run is about 4.9 million points, some six hours of one core for each
+  clock. The first try of the split target under ``signoff sim`` of
+  signoff/penrix.toml would have been stopped at the half hour that a
+  bench is given by default, and was ended after 7 minutes; the target
+  now runs records/mode_switch_carrier.toml, whose bench of the same deck
+  has 240 minutes.
+
+  The target now splits the run in three: the deck's carrier parameter
+  keeps the tone on from the start to the entry request (2), from there
+  to the return request (3), or from there to the end (4), each run with
+  the rest of the deck as in CI. The five runs (2, 3 and 4 at 20 MHz, 3
+  and 4 at 50 MHz) ran at once on five cores at commit 25c575e and took
+  21 minutes for phase 3 and 2 h 13 min to 2 h 19 min for phases 2 and 4.
+  Under the tone the settle figures read the drain through a 2 ns filter,
+  because the tone's swing on the drain is as large as the 2% band. At tt,
+  against the CI run (20 MHz) without the tone:
+
+  ==================================  ========  ===========  ===========
+  figure                              CI        tone, 20MHz  tone, 50MHz
+  ==================================  ========  ===========  ===========
+  rst_n to ready (phase 2)            16.12 us  16.12 us
+  drain error at that ready           0.80%     0.96%
+  byp_req to ready, entry (phase 3)   1.38 us   1.38 us      1.15 us
+  peak at rfout, entry                33.2 mV   59.4 mV      59.4 mV
+  bypass gain at ready                -4.90 dB  -4.90 dB     -4.90 dB
+  bypass gain change over 1 us        0.000 dB  0.000 dB     0.000 dB
+  byp_on and core_en overlap          0 ns      0 ns         0 ns
+  byp_req to ready, return (phase 4)  16.37 us  16.37 us     16.15 us
+  drain error at that ready           0.80%     0.96%        0.96%
+  wake from core_en                   5.00 us   5.00 us      5.00 us
+  settle over wake                    3.21      3.21         3.21
+  peak at rfout, return               0.56 mV   30.3 mV      30.3 mV
+  amplify gain at ready               9.62 dB   9.63 dB      9.63 dB
+  ==================================  ========  ===========  ===========
+
+  The peaks under the tone hold the tone itself, about 30 mV at rfout in
+  amplify at -30 dBm; on entry it adds to the 33 mV step of the switch-over.
+  The drain errors rise by 0.16 points, about 1 mV. The tone swings the
+  drain by 25 mV at 4 GHz (the CI record's return window at tt), of which
+  the 2 ns filter passes 1/50, 0.5 mV, so at least half of the rise is a
+  shift of the drain's mean under the tone. Every figure stays inside the
+  limits of the CI rows. The run with the tone on throughout
+  in one (carrier=1) is not made; the three phases together cover the
+  same 36 us, each from the state that the run without the tone reaches.

@@ -243,11 +243,13 @@ The gain-step bypass and its sequencer are covered by the findings below.
        five corners.
      - serious
      - In CI the transitions run without a carrier, with 20 ns tone windows.
-       ``make mode_switch_carrier`` runs it at tt with the tone on
-       throughout.
-     - mode_switch at every corner in CI. The carrier run was started and
-       stopped unfinished after 13 minutes; it is not recorded
-       (doc/design_notes.rst).
+       ``make mode_switch_carrier`` runs the deck at tt with the tone on
+       through one of its three phases in each run, on a core each.
+     - mode_switch at every corner in CI. ``make mode_switch_carrier`` at
+       commit 25c575e: five runs (three phases at 20 MHz, the two switching
+       phases at 50 MHz) in 2 h 19 min on five cores, every figure inside
+       the CI rows' limits (doc/design_notes.rst, the runs with the carrier
+       on). A single run with the tone on throughout is not made.
    * - DR23
      - The bound's S21 row was to fall from 8.2 to 8.0 dB with the path
        attached, an easing of a row that the release met.

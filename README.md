@@ -261,9 +261,9 @@ The 16 us settle is counted in microseconds from a prescaler that divides
 the clock by clk_mhz, so it lasts the same time at every clock frequency.
 It is 1.59 times the worst wake of the core from power-down (10.09 us at
 the slow-cold crossing, from `make crossings` on the schematic bypass path),
-and the return stays within 20 us. The settle waits end at once when the request changes, and the
-4-cycle breaks always run out, so a request that flips mid-sequence ends
-in a defined state and then follows the request.
+and the return stays within 20 us. The settle waits end at once when the
+request changes, and the 4-cycle breaks always run out, so a request that
+flips mid-sequence ends in a defined state and then follows the request.
 
 The kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2)
 hardens the block through flow/run.sh: synthesis with Yosys's read_slang,
@@ -321,10 +321,17 @@ It runs at 20 MHz at every corner and once at 50 MHz at tt.
 | peak at rfout, return | at most 200 mV | 0.56 mV | 0.89 mV (ff) | 0.56 mV |
 
 The gains read about 0.1 dB under the function bench's (doc/design_notes.rst).
-`make mode_switch_carrier` runs the same bench at tt with the tone on
-throughout; it was started and stopped after 13 minutes, unfinished, and
-at the coarse run's cost per time point its 36 us would take about six
-hours. Its results are not recorded.
+`make mode_switch_carrier` runs the same deck at tt with the tone on
+through one of its three phases in each run (start to entry request, entry
+to return request, return to end): all three at 20 MHz and the two
+switching phases at 50 MHz, at once, under records/mode_switch_carrier.toml, which
+gives the deck 240 minutes. Its five runs at commit 25c575e took 2 h 19 min
+on five cores. Under the tone every figure stayed inside the rows' limits:
+drain errors at ready 0.96% (0.80% without), entry and return times and
+bypass gains unchanged, amplify gain 9.63 dB, and peaks of 59.4 mV on entry
+and 30.3 mV on the return, which hold the tone itself (doc/design_notes.rst,
+the runs with the carrier on). A single run with the tone on throughout
+(carrier=1) would take about six hours and is not made.
 
 ![mode switch](doc/plots/mode_switch.png)
 
@@ -424,7 +431,7 @@ for example `signoff sim signoff/penrix.toml sparam --corner tt`.
 `make lef` writes the drawn blocks' LEF abstracts, `make flow` runs the
 sequencer's flow into build/flow and `make cosim` compiles its routed
 netlist for d_cosim. Outside CI, `make mode_switch_carrier` runs the
-mode-switch bench with the tone on throughout, `make
+mode-switch deck with the tone on through each phase, `make
 switch_pre_layout_0` records the bypass path's rows at pre_layout=0, `make
 crossings` runs each block's shortest benches at the crossings of the
 specification's ranges and writes doc/crossings.rst,
@@ -448,6 +455,7 @@ same records.
 | penrix/ | measurement code run by the benches (IIP3 extractor, single-tone gain, core coefficient fit, bypass records, noise shares), the model's fit and its command benches (model, agreement), the error budget, the sweeps, the merges of the extracted RF and switch fingers, the sequencer's bench runner and the Icarus copy of the kit's cell models |
 | scripts/ | plots, the crossing runner and the per-bench CPU table |
 | crossings/ | the configuration of the crossings, outside CI |
+| records/ | the configuration of the mode-switch runs with the tone on, outside CI |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the datasheet, design notes, the review table, the crossing table, the error budget and the sweeps |
