@@ -61,7 +61,7 @@ and the mode-switch bench drives them from the sequencer's routed netlist.
 ## Results
 
 The datasheet is doc/datasheet.rst. Every figure here comes from the
-clean-clone `.ci/run` at commit b0d05f0 (`signoff run` of the three
+clean-clone `.ci/run` at commit 2bbdecc (`signoff run` of the three
 configurations), on the project's extraction of the drawn lna_core and of
 the drawn bypass_switch inside penrix_lna with its coils. The input and
 output networks stay schematic. Model figures are on the Verilog-A model
@@ -337,30 +337,29 @@ the runs with the carrier on). A single run with the tone on throughout
 
 ## CI time
 
-A clean clone's `.ci/run` with an empty HOME, at commit b0d05f0 on this
-8-core machine, exited 0 in 17.8 min of wall time (1065 s) and 102.7 CPU
-minutes (6161 s, user and system of every child process, as .ci/run prints
-them), against the budget of 25 minutes and 150 CPU minutes with the
-sequencer. It passed 267 tests and ended with SIGNOFF PASS for penrix_core
-(lock, lef, pex, lvs, drc, spec and faults, 7 passed), SIGNOFF PASS for
-bypass_switch (the same seven) and SIGNOFF OPEN for penrix (111 of 112 spec
-items, the open one bound_s21_high as listed in signoff/pending; 7 of 7
-faults). Later commits change the documents, the plot script, the
-carrier target and the mode-switch deck's carrier branch, which CI does
-not take: `signoff sim` of mode_switch at tt and at 50 MHz at commit
-7e3f9c7 printed the same figures as this run.
+A clean clone's `.ci/run` with an empty HOME, at commit 2bbdecc on this
+8-core machine (later commits change only README and doc/datasheet.rst),
+exited 0 in 16.4 min of wall time (984 s) and 94.8 CPU minutes (5690 s,
+user and system of every child process, as .ci/run prints them), against
+the budget of 25 minutes and 150 CPU minutes with the sequencer. It passed
+267 tests and ended with SIGNOFF PASS for penrix_core (lock, lef, pex, lvs,
+drc, spec and faults, 7 passed), SIGNOFF PASS for bypass_switch (the same
+seven) and SIGNOFF OPEN for penrix (111 of 112 spec items, the open one
+bound_s21_high as listed in signoff/pending; 7 of 7 faults). The run
+before it, at commit b0d05f0 with the same benches, took 17.8 min and
+102.7 CPU minutes.
 
 The run before the sequencer, at commit 6e0fcd6, took 21.6 min and 123.4
-CPU minutes for less work. The benches that both runs share took 20 to 40%
-less time in this one (twotone 2123 against 2829 s, model 651 against
+CPU minutes for less work. The benches that both runs share took 25 to 40%
+less time at 2bbdecc (twotone 1869 against 2829 s, model 615 against
 1032 s) for the same circuits and the same figures, so the difference is
 the machine's, whose speed had moved by about 10% between earlier runs; a
 single run's time is no margin. The sequencer adds little: its flow runs
 once beside the tests for the routed netlist and once as the flow bench
-(42 s), the four Icarus benches take about a second, and mode_switch takes
-577 s in six runs.
+(45 s), the four Icarus benches take about a second, and mode_switch takes
+589 s in six runs.
 
-The table below is what .ci/run printed at b0d05f0 (scripts/bench_cpu.py).
+The table below is what .ci/run printed at 2bbdecc (scripts/bench_cpu.py).
 signoff records no CPU time for a run, so each figure is the wall time of a
 single-threaded ngspice run, from the creation of its logs to their last
 write, which is its CPU time when it has a core to itself and an upper bound
@@ -369,29 +368,29 @@ otherwise. "faults" counts the reruns of the planted faults.
 | configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | bypass_switch | switch_loss | 5 | 1 |  |  |  | 1 | 0.0 |
-| penrix | agreement | 1 | 180 |  |  |  | 180 | 3.0 |
-| penrix | bypass | 5 | 896 |  |  |  | 896 | 14.9 |
-| penrix | core_dc | 30 | 16 |  | 61 | 15 | 93 | 1.5 |
-| penrix | flow | 1 | 42 |  |  |  | 42 | 0.7 |
-| penrix | function | 5 | 173 |  |  |  | 173 | 2.9 |
-| penrix | headroom | 5 | 8 |  |  |  | 8 | 0.1 |
-| penrix | isolation | 5 | 28 |  |  |  | 28 | 0.5 |
-| penrix | mode_switch | 6 | 428 | 149 |  |  | 577 | 9.6 |
-| penrix | model | 30 | 172 |  | 295 | 184 | 651 | 10.8 |
-| penrix | noise | 15 | 11 | 8 |  | 11 | 30 | 0.5 |
+| penrix | agreement | 1 | 141 |  |  |  | 141 | 2.4 |
+| penrix | bypass | 5 | 884 |  |  |  | 884 | 14.7 |
+| penrix | core_dc | 30 | 13 |  | 54 | 14 | 81 | 1.4 |
+| penrix | flow | 1 | 45 |  |  |  | 45 | 0.7 |
+| penrix | function | 5 | 163 |  |  |  | 163 | 2.7 |
+| penrix | headroom | 5 | 7 |  |  |  | 7 | 0.1 |
+| penrix | isolation | 5 | 27 |  |  |  | 27 | 0.5 |
+| penrix | mode_switch | 6 | 438 | 150 |  |  | 589 | 9.8 |
+| penrix | model | 30 | 167 |  | 271 | 177 | 615 | 10.2 |
+| penrix | noise | 15 | 11 | 9 |  | 11 | 31 | 0.5 |
 | penrix | seq_bench | 2 | 0 |  |  | 0 | 1 | 0.0 |
 | penrix | seq_bench_gate | 1 | 0 |  |  |  | 0 | 0.0 |
 | penrix | seq_reset | 1 | 0 |  |  |  | 0 | 0.0 |
 | penrix | seq_reset_gate | 1 | 0 |  |  |  | 0 | 0.0 |
-| penrix | servo_loop | 5 | 10 |  |  |  | 10 | 0.2 |
-| penrix | sparam | 30 | 19 | 32 |  | 7 | 58 | 1.0 |
-| penrix | startup | 35 | 166 | 207 | 742 | 84 | 1199 | 20.0 |
-| penrix | supply | 5 | 9 |  |  |  | 9 | 0.2 |
-| penrix | twotone | 25 | 767 |  | 1356 |  | 2123 | 35.4 |
-| penrix | wake | 5 | 24 |  |  |  | 24 | 0.4 |
-| penrix | zin | 5 | 20 |  |  |  | 20 | 0.3 |
-| penrix_core | core_startup | 5 | 36 |  |  |  | 36 | 0.6 |
-| all |  | 228 |  |  |  |  | 6159 | 102.7 |
+| penrix | servo_loop | 5 | 9 |  |  |  | 9 | 0.1 |
+| penrix | sparam | 30 | 19 | 33 |  | 7 | 59 | 1.0 |
+| penrix | startup | 35 | 140 | 157 | 557 | 73 | 928 | 15.5 |
+| penrix | supply | 5 | 6 |  |  |  | 6 | 0.1 |
+| penrix | twotone | 25 | 601 |  | 1267 |  | 1869 | 31.1 |
+| penrix | wake | 5 | 23 |  |  |  | 23 | 0.4 |
+| penrix | zin | 5 | 14 |  |  |  | 14 | 0.2 |
+| penrix_core | core_startup | 5 | 38 |  |  |  | 38 | 0.6 |
+| all |  | 228 |  |  |  |  | 5530 | 92.2 |
 
 ## Commands
 
