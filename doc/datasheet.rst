@@ -456,8 +456,11 @@ which the stock power grid needs. At 50 MHz with a 5% derate the routed
 block has setup and hold slack of 12.89 and 0.418 ns at the slow corner
 (1.08 V, 125 C) and 13.38 and 0.145 ns at the fast corner (1.32 V, -40 C),
 and zero routing DRC, antenna and unrouted counts (the flow bench, same
-run). The routing DRC count is the detailed router's, which skips the
-kit's via-enclosure rules written as LEF58 properties. The kit's KLayout
+run). That run's routed netlist is line for line the one that the
+gate-level benches and the mode-switch bench simulate (row
+flow_netlist_differences). The routing DRC count is the detailed
+router's, which skips the kit's via-enclosure rules written as LEF58
+properties. The kit's KLayout
 DRC and an LVS of the routed block are not run (the flow's make lvs fails
 as installed), and the block has no metal fill.
 

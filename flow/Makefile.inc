@@ -1,5 +1,6 @@
 FLOW_SOURCES := rtl/penrix_seq.sv flow/run.sh flow/config.mk flow/penrix_seq.sdc \
-	flow/tracks.tcl flow/fastroute.tcl flow/timing.tcl flow/layout.tcl flow/figures.py
+	flow/tracks.tcl flow/fastroute.tcl flow/timing.tcl flow/layout.tcl flow/figures.py \
+	penrix/records.py
 
 flow: $(FLOW_WORK)/6_final.v
 

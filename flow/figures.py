@@ -1,55 +1,47 @@
-import math
-import re
+"""The flow's figures from its three report logs, each in the log that makes it.
+
+Given another routed netlist, it also counts the lines in which the flow's own
+differs from it, so that the figures are shown to be those of that netlist.
+"""
+
+import difflib
 import sys
+from pathlib import Path
 
-NAMES = [
-    "setup_slack_slow_ns",
-    "setup_slack_fast_ns",
-    "hold_slack_slow_ns",
-    "hold_slack_fast_ns",
-    "drc_violations",
-    "antenna_violations",
-    "unrouted_nets",
-    "cells",
-    "cell_area_um2",
-    "die_area_um2",
-]
+from penrix.records import RecordError, read_figures
+
+LOGS = {
+    "timing_slow.log": ["setup_slack_slow_ns", "hold_slack_slow_ns"],
+    "timing_fast.log": ["setup_slack_fast_ns", "hold_slack_fast_ns"],
+    "layout.log": ["drc_violations", "antenna_violations", "unrouted_nets", "cells",
+                   "cell_area_um2", "die_area_um2"],
+}
 COUNTS = {"drc_violations", "antenna_violations", "unrouted_nets", "cells"}
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def read(paths):
-    found = {}
-    for path in paths:
-        with open(path) as log:
-            for line in log:
-                match = LINE.match(line)
-                if not match or match.group(1) not in NAMES:
-                    continue
-                name, text = match.groups()
-                if name in found:
-                    raise ValueError(f"{name} is printed twice")
-                try:
-                    value = int(text) if name in COUNTS else float(text)
-                except ValueError:
-                    raise ValueError(f"{name} is not a number in {path}: {text}") from None
-                if not math.isfinite(value) or (name in COUNTS and value < 0):
-                    raise ValueError(f"{name} is out of range in {path}: {text}")
-                found[name] = text
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise ValueError("not reported: " + ", ".join(missing))
-    return found
+def netlist_differences(netlist, other):
+    """Lines taken out or put in between two netlists."""
+    lines = [Path(path).read_text().splitlines() for path in (netlist, other)]
+    return sum(1 for line in difflib.unified_diff(*lines, lineterm="", n=0)
+               if line[:1] in "+-" and line[:3] not in ("+++", "---"))
 
 
-def main(paths):
+def main(argv):
+    if len(argv) not in (1, 2):
+        print("usage: figures.py WORK_FOLDER [NETLIST]", file=sys.stderr)
+        return 2
+    work = Path(argv[0])
     try:
-        found = read(paths)
-    except (OSError, ValueError) as error:
+        found = {}
+        for log, names in LOGS.items():
+            found.update(read_figures(work / log, names, counts=COUNTS))
+        if len(argv) == 2:
+            found["netlist_differences"] = netlist_differences(work / "6_final.v", argv[1])
+    except (RecordError, OSError, UnicodeDecodeError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
-    for name in NAMES:
-        print(f"{name} = {found[name]}")
+    for name, value in found.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [[ $# -ne 1 ]]; then
-  echo "usage: flow/run.sh WORK_FOLDER" >&2
+# a second argument names a routed netlist that this run's must equal
+if [[ $# -lt 1 || $# -gt 2 ]]; then
+  echo "usage: flow/run.sh WORK_FOLDER [NETLIST]" >&2
   exit 2
 fi
 : "${FLOW_HOME:?FLOW_HOME must point at the flow}"
@@ -10,6 +11,7 @@ fi
 
 flow_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 work=$(realpath -m "$1")
+reference=${2:+$(realpath -m "$2")}
 stdcell_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 results=$work/results/ihp-sg13g2/penrix_seq/base
 
@@ -54,4 +56,4 @@ report timing_fast.log "$flow_dir/timing.tcl" FLOW_CORNER=fast \
   FLOW_LIB="$stdcell_lib/sg13g2_stdcell_fast_1p32V_m40C.lib" FLOW_RESULTS="$results" FLOW_SDC="$flow_dir/penrix_seq.sdc"
 report layout.log "$flow_dir/layout.tcl" FLOW_RESULTS="$results"
 
-python3 "$flow_dir/figures.py" "$work"/{timing_slow,timing_fast,layout}.log
+PYTHONPATH="$flow_dir/..${PYTHONPATH:+:$PYTHONPATH}" python3 "$flow_dir/figures.py" "$work" ${reference:+"$reference"}

@@ -57,8 +57,11 @@ def read_columns(path, count):
     return table.T
 
 
-def read_figures(path, names):
-    """Read `name = number` lines from a bench log, each named figure exactly once."""
+def read_figures(path, names, counts=()):
+    """Read `name = number` lines from a bench log, each named figure exactly once.
+
+    Names in counts must be whole numbers of at least zero, and come back as int.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -81,6 +84,10 @@ def read_figures(path, names):
             raise RecordError(f"{path}:{number}: cannot read {line.strip()!r}") from None
         if not math.isfinite(value):
             raise RecordError(f"{path}:{number}: {name} is not finite")
+        if name in counts:
+            if value < 0 or not value.is_integer():
+                raise RecordError(f"{path}:{number}: {name} is not a count")
+            value = int(value)
         found[name] = value
 
     missing = [name for name in names if name not in found]

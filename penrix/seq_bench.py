@@ -1,12 +1,12 @@
 """The bypass sequencer's self-checking bench and reset test under Icarus."""
 
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from penrix.records import RecordError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,54 +39,16 @@ BENCHES = {
     },
 }
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-
-
 class BenchError(Exception):
     pass
 
 
-def value_of(name, text):
-    if name in COUNTS:
-        if not re.fullmatch(r"\d+", text):
-            raise ValueError(f"{name} = {text!r} is not a count")
-        return int(text)
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {text!r} is not a finite number")
-    return value
-
-
-def parse(output, names):
-    """Return the figures found among names and a list of the problems with the rest.
-
-    Lines of other names, and lines not of the form name = value, are left alone.
-    A name printed twice is not read, because either line may be stale.
-    """
-    texts = {name: [] for name in names}
-    for line in output.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1) in texts:
-            texts[match.group(1)].append(match.group(2))
-
-    found = {}
-    problems = []
-    for name in names:
-        if not texts[name]:
-            problems.append(f"{name} missing")
-        elif len(texts[name]) > 1:
-            problems.append(f"{name} printed {len(texts[name])} times")
-        else:
-            try:
-                found[name] = value_of(name, texts[name][0])
-            except ValueError as error:
-                problems.append(str(error))
+def read_bench(log, names):
+    """The figures of a bench log, each printed once, with its counts whole."""
+    found = read_figures(log, names, counts=COUNTS)
     if found.get("checks") == 0:
-        problems.append("the bench made no checks")
-    return found, problems
+        raise RecordError(f"{log}: the bench made no checks")
+    return found
 
 
 def run(command, log):
@@ -119,7 +81,7 @@ def simulate(kind, folder, netlist=None):
     simulated = run(["vvp", "-n", str(program)], folder / f"{setting['top']}.log")
     if simulated.returncode != 0:
         raise BenchError(f"vvp exited {simulated.returncode}")
-    return simulated.stdout
+    return folder / f"{setting['top']}.log"
 
 
 def main(argv=None):
@@ -132,25 +94,19 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "seq")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        output = simulate(args.kind, folder, args.netlist)
-    except (BenchError, OSError) as error:
+        log = simulate(args.kind, folder, args.netlist)
+        for line in log.read_text().splitlines():
+            if line.startswith("FAIL"):
+                print(line, file=sys.stderr)
+        found = read_bench(log, list(BENCHES[args.kind]["figures"]))
+    except (BenchError, RecordError, OSError) as error:
         print(f"seq_bench {args.kind}: {error}", file=sys.stderr)
         return 1
 
-    for line in output.splitlines():
-        if line.startswith("FAIL"):
-            print(line, file=sys.stderr)
-
-    renamed = BENCHES[args.kind]["figures"]
-    found, problems = parse(output, list(renamed))
-    for name in renamed:
-        if name not in found:
-            continue
+    for name, printed in BENCHES[args.kind]["figures"].items():
         value = found[name]
-        print(f"{renamed[name]} = {value}" if isinstance(value, int) else f"{renamed[name]} = {value:.4f}")
-    for problem in problems:
-        print(f"seq_bench {args.kind}: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+        print(f"{printed} = {value}" if isinstance(value, int) else f"{printed} = {value:.4f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -12,29 +12,29 @@ module analog_side #(
   output logic path_settled
 );
 
-  initial begin
-    drain_settled = 1'b0;
-    path_settled = 1'b0;
+  settle_after #(.DELAY_NS(WORST_WAKE_NS)) drain (.enable(core_en), .settled(drain_settled));
+  settle_after #(.DELAY_NS(PATH_SETTLE_NS)) path (.enable(byp_on), .settled(path_settled));
+
+endmodule
+
+// settled rises DELAY_NS after enable rises, if enable is still high then,
+// and falls with enable
+module settle_after #(
+  parameter real DELAY_NS = 0.0
+) (
+  input  logic enable,
+  output logic settled
+);
+
+  initial settled = 1'b0;
+
+  always @(negedge enable) begin
+    disable waiting;
+    settled = 1'b0;
   end
 
-  // core drain
-  always @(negedge core_en) begin
-    disable drain_wake;
-    drain_settled = 1'b0;
-  end
-
-  always @(posedge core_en) begin : drain_wake
-    #(WORST_WAKE_NS) drain_settled = (core_en === 1'b1);
-  end
-
-  // bypass path
-  always @(negedge byp_on) begin
-    disable path_wake;
-    path_settled = 1'b0;
-  end
-
-  always @(posedge byp_on) begin : path_wake
-    #(PATH_SETTLE_NS) path_settled = (byp_on === 1'b1);
+  always @(posedge enable) begin : waiting
+    #(DELAY_NS) settled = (enable === 1'b1);
   end
 
 endmodule

@@ -20,22 +20,9 @@ module penrix_seq_reset_case #(
   logic byp_on, core_en, ready;
   logic drain_settled, path_settled;
 
-  penrix_seq dut (
-    .clk(clk),
-    .rst_n(rst_n),
-    .byp_req(byp_req),
-    .clk_mhz(clk_mhz),
-    .byp_on(byp_on),
-    .core_en(core_en),
-    .ready(ready)
-  );
-
-  analog_side analog (
-    .core_en(core_en),
-    .byp_on(byp_on),
-    .drain_settled(drain_settled),
-    .path_settled(path_settled)
-  );
+  // every port by its own name
+  penrix_seq dut (.*);
+  analog_side analog (.*);
 
   always begin
     if (clock_on) #(PERIOD_NS / 2.0) clk = ~clk;

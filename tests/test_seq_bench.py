@@ -1,6 +1,7 @@
 import pytest
 
-from penrix.seq_bench import BENCHES, parse
+from penrix.records import RecordError
+from penrix.seq_bench import BENCHES, read_bench
 
 RESET_NAMES = list(BENCHES["reset"]["figures"])
 
@@ -15,51 +16,49 @@ tb/penrix_seq_reset_tb.sv:191: $finish called at 18234626 (1ps)
 """
 
 
-def test_reads_every_figure():
-    found, problems = parse(RESET_OUTPUT, RESET_NAMES)
-    assert problems == []
+def read_text(tmp_path, text):
+    log = tmp_path / "penrix_seq_reset_tb.log"
+    log.write_text(text)
+    return read_bench(log, RESET_NAMES)
+
+
+def test_reads_every_figure(tmp_path):
+    found = read_text(tmp_path, RESET_OUTPUT)
     assert found == {"checks": 17217, "failures": 1, "unknown_outputs": 0,
                      "settle_us_20mhz": pytest.approx(16.125), "settle_us_50mhz": pytest.approx(6.4415)}
+    assert all(isinstance(found[name], int) for name in ("checks", "failures", "unknown_outputs"))
 
 
-def test_failure_lines_and_other_names_are_left_alone():
+def test_failure_lines_and_other_names_are_left_alone(tmp_path):
     output = "FAIL at 1.0 ns: settle = 6.4 us\nsync_min_cycles_20mhz = 2.03\n" + RESET_OUTPUT
-    found, problems = parse(output, RESET_NAMES)
-    assert problems == []
-    assert "sync_min_cycles_20mhz" not in found
+    assert "sync_min_cycles_20mhz" not in read_text(tmp_path, output)
 
 
-def test_missing_line_gives_no_figure():
-    output = RESET_OUTPUT.replace("unknown_outputs = 0\n", "")
-    found, problems = parse(output, RESET_NAMES)
-    assert "unknown_outputs" not in found
-    assert problems == ["unknown_outputs missing"]
+def test_missing_line_fails(tmp_path):
+    with pytest.raises(RecordError, match="unknown_outputs"):
+        read_text(tmp_path, RESET_OUTPUT.replace("unknown_outputs = 0\n", ""))
 
 
 @pytest.mark.parametrize("line", ["failures = x", "failures = -1", "failures = 2.5", "failures ="])
-def test_count_that_does_not_parse(line):
-    found, problems = parse(RESET_OUTPUT.replace("failures = 1", line), RESET_NAMES)
-    assert "failures" not in found
-    assert len(problems) == 1 and problems[0].startswith("failures")
+def test_count_that_does_not_parse(tmp_path, line):
+    with pytest.raises(RecordError, match="failures|cannot read"):
+        read_text(tmp_path, RESET_OUTPUT.replace("failures = 1", line))
 
 
 @pytest.mark.parametrize("text", ["nan", "inf", "16.1.2", "x"])
-def test_value_that_does_not_parse(text):
-    found, problems = parse(RESET_OUTPUT.replace("16.1250", text), RESET_NAMES)
-    assert "settle_us_20mhz" not in found
-    assert len(problems) == 1 and problems[0].startswith("settle_us_20mhz")
+def test_value_that_does_not_parse(tmp_path, text):
+    with pytest.raises(RecordError, match="settle_us_20mhz|cannot read"):
+        read_text(tmp_path, RESET_OUTPUT.replace("16.1250", text))
 
 
-def test_repeated_line_gives_no_figure():
-    found, problems = parse(RESET_OUTPUT + "failures = 0\n", RESET_NAMES)
-    assert "failures" not in found
-    assert problems == ["failures printed 2 times"]
+def test_repeated_line_fails(tmp_path):
+    with pytest.raises(RecordError, match="failures is printed a second time"):
+        read_text(tmp_path, RESET_OUTPUT + "failures = 0\n")
 
 
-def test_no_checks_is_a_problem():
-    found, problems = parse(RESET_OUTPUT.replace("checks = 17217", "checks = 0"), RESET_NAMES)
-    assert found["checks"] == 0
-    assert problems == ["the bench made no checks"]
+def test_no_checks_fails(tmp_path):
+    with pytest.raises(RecordError, match="no checks"):
+        read_text(tmp_path, RESET_OUTPUT.replace("checks = 17217", "checks = 0"))
 
 
 def test_bench_names_every_clock():

@@ -285,7 +285,7 @@ benches of signoff/penrix.toml with no corners:
 | seq_bench | the self-checking testbench (tb/penrix_seq_tb.sv) on the RTL at 20 and 50 MHz, around a behavioural model of the analog side whose drain settles 10.09 us after core_en rises and whose path settles 0.6 us after byp_on rises | no failed check, at least 1000 checks, return within 20 us, settle at least 15.14 us |
 | seq_reset | the reset test (tb/penrix_seq_reset_tb.sv) from power-up with every flop unknown, clock running and stopped, at 20 and 50 MHz | no failed check, no unknown output from one cycle after reset on |
 | seq_bench_gate, seq_reset_gate | both on the flow's routed netlist with the kit's cell models | the same |
-| flow | flow/run.sh from the RTL to the routed block | setup and hold slack at least 0 at both corners, zero DRC, antenna and unrouted counts |
+| flow | flow/run.sh from the RTL to the routed block, a second run beside the one in build/flow that `make cosim` makes | setup and hold slack at least 0 at both corners, zero DRC, antenna and unrouted counts, and no line of its routed netlist different from build/flow/6_final.v, the netlist that the gate-level benches and mode_switch simulate |
 
 The planted fault tests/faults/seq_settle_clock.patch makes the prescaler
 count 20 cycles whatever clk_mhz says, so the settle lasts 6.4 us at
