@@ -20,7 +20,7 @@ the bias, the servo and the decoupling, and the drawn bypass_switch the
 gain-step bypass path. The coils stay outside both.
 
 Every figure on this page comes from the clean-clone CI run at commit
-2bbdecc on 2026-12-25 (``signoff run`` of the three configurations; every
+3491eef on 2026-12-25 (``signoff run`` of the three configurations; every
 specification item passed, and of the project's own rows only
 bound_s21_high is open, as signoff/pending lists), unless the row names
 another run. The amplifier's rows run on the project's extractions of the

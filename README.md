@@ -61,7 +61,7 @@ and the mode-switch bench drives them from the sequencer's routed netlist.
 ## Results
 
 The datasheet is doc/datasheet.rst. Every figure here comes from the
-clean-clone `.ci/run` at commit 2bbdecc (`signoff run` of the three
+clean-clone `.ci/run` at commit 3491eef (`signoff run` of the three
 configurations), on the project's extraction of the drawn lna_core and of
 the drawn bypass_switch inside penrix_lna with its coils. The input and
 output networks stay schematic. Model figures are on the Verilog-A model
@@ -337,29 +337,30 @@ the runs with the carrier on). A single run with the tone on throughout
 
 ## CI time
 
-A clean clone's `.ci/run` with an empty HOME, at commit 2bbdecc on this
+A clean clone's `.ci/run` with an empty HOME, at commit 3491eef on this
 8-core machine (later commits change only README and doc/datasheet.rst),
-exited 0 in 16.4 min of wall time (984 s) and 94.8 CPU minutes (5690 s,
+exited 0 in 16.4 min of wall time (985 s) and 95.0 CPU minutes (5703 s,
 user and system of every child process, as .ci/run prints them), against
 the budget of 25 minutes and 150 CPU minutes with the sequencer. It passed
 267 tests and ended with SIGNOFF PASS for penrix_core (lock, lef, pex, lvs,
 drc, spec and faults, 7 passed), SIGNOFF PASS for bypass_switch (the same
-seven) and SIGNOFF OPEN for penrix (111 of 112 spec items, the open one
-bound_s21_high as listed in signoff/pending; 7 of 7 faults). The run
-before it, at commit b0d05f0 with the same benches, took 17.8 min and
-102.7 CPU minutes.
+seven) and SIGNOFF OPEN for penrix (112 of 113 spec items, the open one
+bound_s21_high as listed in signoff/pending; 7 of 7 faults). The runs
+before it with the same benches, at commits 2bbdecc and b0d05f0, took
+16.4 min and 94.8 CPU minutes, and 17.8 min and 102.7 CPU minutes.
 
 The run before the sequencer, at commit 6e0fcd6, took 21.6 min and 123.4
 CPU minutes for less work. The benches that both runs share took 25 to 40%
-less time at 2bbdecc (twotone 1869 against 2829 s, model 615 against
-1032 s) for the same circuits and the same figures, so the difference is
-the machine's, whose speed had moved by about 10% between earlier runs; a
-single run's time is no margin. The sequencer adds little: its flow runs
-once beside the tests for the routed netlist and once as the flow bench
-(45 s), the four Icarus benches take about a second, and mode_switch takes
-589 s in six runs.
+less time at 3491eef (twotone and model against 2829 and 1032 s at
+6e0fcd6, table below) for the same circuits and the same figures, so the
+difference is the machine's, whose speed had moved by about 10% between
+earlier runs; a single run's time is no margin. The sequencer adds little:
+its flow runs once beside the tests for the routed netlist and once as the
+flow bench, which also shows that the two runs route the same netlist, the
+four Icarus benches take about a second, and mode_switch takes 539 s
+in six runs.
 
-The table below is what .ci/run printed at 2bbdecc (scripts/bench_cpu.py).
+The table below is what .ci/run printed at 3491eef (scripts/bench_cpu.py).
 signoff records no CPU time for a run, so each figure is the wall time of a
 single-threaded ngspice run, from the creation of its logs to their last
 write, which is its CPU time when it has a core to itself and an upper bound
@@ -368,29 +369,29 @@ otherwise. "faults" counts the reruns of the planted faults.
 | configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | bypass_switch | switch_loss | 5 | 1 |  |  |  | 1 | 0.0 |
-| penrix | agreement | 1 | 141 |  |  |  | 141 | 2.4 |
-| penrix | bypass | 5 | 884 |  |  |  | 884 | 14.7 |
-| penrix | core_dc | 30 | 13 |  | 54 | 14 | 81 | 1.4 |
-| penrix | flow | 1 | 45 |  |  |  | 45 | 0.7 |
-| penrix | function | 5 | 163 |  |  |  | 163 | 2.7 |
+| penrix | agreement | 1 | 148 |  |  |  | 148 | 2.5 |
+| penrix | bypass | 5 | 816 |  |  |  | 816 | 13.6 |
+| penrix | core_dc | 30 | 14 |  | 54 | 14 | 82 | 1.4 |
+| penrix | flow | 1 | 41 |  |  |  | 41 | 0.7 |
+| penrix | function | 5 | 177 |  |  |  | 177 | 2.9 |
 | penrix | headroom | 5 | 7 |  |  |  | 7 | 0.1 |
-| penrix | isolation | 5 | 27 |  |  |  | 27 | 0.5 |
-| penrix | mode_switch | 6 | 438 | 150 |  |  | 589 | 9.8 |
-| penrix | model | 30 | 167 |  | 271 | 177 | 615 | 10.2 |
-| penrix | noise | 15 | 11 | 9 |  | 11 | 31 | 0.5 |
+| penrix | isolation | 5 | 25 |  |  |  | 25 | 0.4 |
+| penrix | mode_switch | 6 | 399 | 140 |  |  | 539 | 9.0 |
+| penrix | model | 30 | 164 |  | 286 | 176 | 626 | 10.4 |
+| penrix | noise | 15 | 10 | 9 |  | 11 | 30 | 0.5 |
 | penrix | seq_bench | 2 | 0 |  |  | 0 | 1 | 0.0 |
 | penrix | seq_bench_gate | 1 | 0 |  |  |  | 0 | 0.0 |
 | penrix | seq_reset | 1 | 0 |  |  |  | 0 | 0.0 |
 | penrix | seq_reset_gate | 1 | 0 |  |  |  | 0 | 0.0 |
-| penrix | servo_loop | 5 | 9 |  |  |  | 9 | 0.1 |
-| penrix | sparam | 30 | 19 | 33 |  | 7 | 59 | 1.0 |
-| penrix | startup | 35 | 140 | 157 | 557 | 73 | 928 | 15.5 |
-| penrix | supply | 5 | 6 |  |  |  | 6 | 0.1 |
-| penrix | twotone | 25 | 601 |  | 1267 |  | 1869 | 31.1 |
+| penrix | servo_loop | 5 | 10 |  |  |  | 10 | 0.2 |
+| penrix | sparam | 30 | 16 | 36 |  | 7 | 59 | 1.0 |
+| penrix | startup | 35 | 162 | 137 | 615 | 67 | 981 | 16.4 |
+| penrix | supply | 5 | 8 |  |  |  | 8 | 0.1 |
+| penrix | twotone | 25 | 607 |  | 1311 |  | 1918 | 32.0 |
 | penrix | wake | 5 | 23 |  |  |  | 23 | 0.4 |
-| penrix | zin | 5 | 14 |  |  |  | 14 | 0.2 |
-| penrix_core | core_startup | 5 | 38 |  |  |  | 38 | 0.6 |
-| all |  | 228 |  |  |  |  | 5530 | 92.2 |
+| penrix | zin | 5 | 17 |  |  |  | 17 | 0.3 |
+| penrix_core | core_startup | 5 | 39 |  |  |  | 39 | 0.7 |
+| all |  | 228 |  |  |  |  | 5549 | 92.5 |
 
 ## Commands
 
