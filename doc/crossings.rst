@@ -363,7 +363,9 @@ row is marked, and every such case is listed in signoff/pending or mended.
      - 24.4611
 
 The core in this run: lna_core, extracted by the project. The input and output
-networks are simulated from their schematics.
+networks are simulated from their schematics. The run is on the schematic bypass
+path, before the networks were retuned for the drawn path that
+signoff/penrix.toml now simulates, and was not repeated.
 
 Rows missed at a crossing:
 

@@ -349,7 +349,7 @@ keep the kit's in-cell capacitance (pre_layout=1), same run.
      - at most 0.2 mW at tt
      - 0.161 mW
      -
-   * - wake from power-down to within 2% of vdd/2
+   * - wake from power-down to within 2% of vdd of vdd/2
      - at most 13 us
      - 5.01 us
      - 8.36 us (ss)
@@ -549,8 +549,8 @@ record): the controls over the supply, and the shared drain (out), held at
 vss by the drain switch in bypass. As core_en falls, out jumps towards vdd
 for about 3 ns before the switch takes it. As core_en rises, out climbs
 near vdd for about half a microsecond, falls to about 0.1 V and is brought
-to vdd/2 by the servo, within 2% some 5 us after core_en (wake_us at tt).
-The grey band is vdd/2 within 2% of itself.
+to vdd/2 by the servo, within 2% of vdd some 5 us after core_en (wake_us at
+tt). The grey band is vdd/2 within 2% of itself.
 
 Start-up and the servo
 ----------------------

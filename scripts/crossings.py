@@ -3,6 +3,7 @@
 import csv
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,6 +44,28 @@ def crossing_names():
     if not names:
         sys.exit(f"{CONFIG} names no crossing")
     return names
+
+
+def drawn_cells():
+    """The paragraph on the views of the cells that the run's netlists held, from their header lines."""
+    cells = list(OUT.glob("*/spec/*/*/cells.spice"))
+    headers = {name: sorted({line.strip("* \n") for path in cells for line in path.open()
+                             if line.startswith(f"* {name},")})
+               for name in ("lna_core", "bypass_switch")}
+    drawn = any(cell.get("name") == "bypass_switch" and "layout" in cell
+                for cell in tomllib.loads(Path("signoff/penrix.toml").read_text()).get("cell", []))
+    text = [f"The core in this run: {', '.join(headers['lna_core']) or 'not recorded'}.",
+            "The input and output networks are simulated from their schematics."]
+    if headers["bypass_switch"]:
+        text.insert(1, f"The bypass path in this run: {', '.join(headers['bypass_switch'])}.")
+    elif not cells:
+        text.insert(1, "The bypass path in this run: not recorded.")
+    elif drawn:
+        text.append("The run is on the schematic bypass path, before the networks were retuned for"
+                    " the drawn path that signoff/penrix.toml now simulates, and was not repeated.")
+    else:
+        text.insert(1, "The bypass path in this run: bypass_switch, simulated from its schematic.")
+    return textwrap.wrap(" ".join(text), 80)
 
 
 def run(bench, corner, reuse=False):
@@ -133,10 +156,7 @@ def main(reuse=False):
             netlists.add(netlist)
             text = value if mark == "met" else f"{value} {mark}".strip()
             lines.append(f"     - {text}")
-    cores = sorted({line.strip("* \n") for path in OUT.glob("*/spec/*/*/cells.spice")
-                    for line in path.open() if line.startswith("* lna_core,")})
-    lines += ["", f"The core in this run: {', '.join(cores) or 'not recorded'}. The input and output",
-              "networks are simulated from their schematics.", ""]
+    lines += ["", *drawn_cells(), ""]
     misses = [f"{bench} {row} at {corner}: {cells[corner][0]}" for (bench, row, _), cells in sorted(table.items())
               for corner in corners if cells.get(corner, ("", "", ""))[1] == "missed"]
     if misses:

@@ -85,12 +85,14 @@ sf, fs). IIP3 is referred to the available source power per tone.
 | gain at +3 dBm against small signal | | | | within 1 dB | 0.05 dB | 0.14 dB (ss) | bypass |
 | servo phase margin | at least 45 deg | 67.1 deg | 58.3 deg (ff) | | | | servo_loop |
 | servo gain margin | at least 10 dB | 30.2 dB | 24.9 dB (ff) | | | | servo_loop |
-| start-up to within 2% of vdd/2 | at most 20 us | 3.09 us | 5.35 us (ss) | | | | startup |
-| wake from power-down to within 2% of vdd/2 | | | | at most 13 us | 5.01 us | 8.36 us (ss) | wake |
+| start-up to within 2% of vdd of vdd/2 | at most 20 us | 3.09 us | 5.35 us (ss) | | | | startup |
+| wake from power-down to within 2% of vdd of vdd/2 | | | | at most 13 us | 5.01 us | 8.36 us (ss) | wake |
 | NF at 4 GHz (stretch) | at most 3.5 dB at tt | 3.26 dB | | | | | noise |
 
-Every row of the specification is met on the extracted core with the drawn
-bypass path attached and off. The rows on extracted transistors rest on the
+At the five corners every row of the specification is met on the extracted
+core with the drawn bypass path attached and off. At the crossing of ff with
+1.08 V and 85 C, S21 misses 8 dB at the low band edge, as signoff/pending
+lists. The rows on extracted transistors rest on the
 kit's estimate of the pair's own overlap, fringe and gate-to-contact
 capacitance (pre_layout=1 on the merged Mn and Mp, and on the path's merged
 switches), which Magic's capacitance-only extraction does not give back.
