@@ -362,10 +362,11 @@ row is marked, and every such case is listed in signoff/pending or mended.
      - 24.4641
      - 24.4611
 
-The core in this run: lna_core, extracted by the project. The input and output
-networks are simulated from their schematics. The run is on the schematic bypass
-path, before the networks were retuned for the drawn path that
-signoff/penrix.toml now simulates, and was not repeated.
+The core in this run: lna_core, extracted by the project. The bypass path in
+this run: from its schematic. The input and output networks are simulated from
+their schematics. The run is older than the drawn bypass path that
+signoff/penrix.toml now simulates and than the networks' retune for it, and was
+not repeated.
 
 Rows missed at a crossing:
 

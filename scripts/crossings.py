@@ -46,26 +46,24 @@ def crossing_names():
     return names
 
 
-def drawn_cells():
-    """The paragraph on the views of the cells that the run's netlists held, from their header lines."""
+def cell_views():
+    """The paragraph on the views of the drawn cells in the run, read from their extractions' header lines."""
     cells = list(OUT.glob("*/spec/*/*/cells.spice"))
-    headers = {name: sorted({line.strip("* \n") for path in cells for line in path.open()
-                             if line.startswith(f"* {name},")})
-               for name in ("lna_core", "bypass_switch")}
+
+    def view(name):
+        headers = sorted({line.strip("* \n") for path in cells for line in path.open()
+                          if line.startswith(f"* {name},")})
+        return ", ".join(headers) or ("from its schematic" if cells else "not recorded")
+
+    bypass = view("bypass_switch")
+    text = (f"The core in this run: {view('lna_core')}. The bypass path in this run: {bypass}."
+            " The input and output networks are simulated from their schematics.")
     drawn = any(cell.get("name") == "bypass_switch" and "layout" in cell
                 for cell in tomllib.loads(Path("signoff/penrix.toml").read_text()).get("cell", []))
-    text = [f"The core in this run: {', '.join(headers['lna_core']) or 'not recorded'}.",
-            "The input and output networks are simulated from their schematics."]
-    if headers["bypass_switch"]:
-        text.insert(1, f"The bypass path in this run: {', '.join(headers['bypass_switch'])}.")
-    elif not cells:
-        text.insert(1, "The bypass path in this run: not recorded.")
-    elif drawn:
-        text.append("The run is on the schematic bypass path, before the networks were retuned for"
-                    " the drawn path that signoff/penrix.toml now simulates, and was not repeated.")
-    else:
-        text.insert(1, "The bypass path in this run: bypass_switch, simulated from its schematic.")
-    return textwrap.wrap(" ".join(text), 80)
+    if drawn and bypass == "from its schematic":
+        text += (" The run is older than the drawn bypass path that signoff/penrix.toml now simulates"
+                 " and than the networks' retune for it, and was not repeated.")
+    return textwrap.wrap(text, 80)
 
 
 def run(bench, corner, reuse=False):
@@ -156,7 +154,7 @@ def main(reuse=False):
             netlists.add(netlist)
             text = value if mark == "met" else f"{value} {mark}".strip()
             lines.append(f"     - {text}")
-    lines += ["", *drawn_cells(), ""]
+    lines += ["", *cell_views(), ""]
     misses = [f"{bench} {row} at {corner}: {cells[corner][0]}" for (bench, row, _), cells in sorted(table.items())
               for corner in corners if cells.get(corner, ("", "", ""))[1] == "missed"]
     if misses:

@@ -92,10 +92,10 @@ sf, fs). IIP3 is referred to the available source power per tone.
 At the five corners every row of the specification is met on the extracted
 core with the drawn bypass path attached and off. At the crossing of ff with
 1.08 V and 85 C, S21 misses 8 dB at the low band edge, as signoff/pending
-lists. The rows on extracted transistors rest on the
-kit's estimate of the pair's own overlap, fringe and gate-to-contact
-capacitance (pre_layout=1 on the merged Mn and Mp, and on the path's merged
-switches), which Magic's capacitance-only extraction does not give back.
+lists. The rows on extracted transistors rest on the kit's estimate of the
+pair's own overlap, fringe and gate-to-contact capacitance (pre_layout=1 on
+the merged Mn and Mp, and on the path's merged switches), which Magic's
+capacitance-only extraction does not give back.
 The bound rows below scale the pair's estimate by 0.75 and 1.25
 (pair_pre_layout, set with signoff's `at` key). On the drawn path the
 bound's S21 row misses by 0.009 dB at sf after three recorded attempts, and
