@@ -339,34 +339,32 @@ the runs with the carrier on). A single run with the tone on throughout
 
 ## CI time
 
-A clean clone's `.ci/run` with an empty HOME, at commit 323296d on this
-8-core machine (later commits change only README), exited 0 in 20.1 min of
-wall time (1204 s) and 109.4 CPU minutes (6562 s, user and system of every
-child process, as .ci/run prints them), against the budget of 25 minutes and
-150 CPU minutes with the sequencer. It passed 267 tests and ended with
-SIGNOFF PASS for penrix_core (lef, pex, lvs, drc, spec and faults, 6
-passed), SIGNOFF PASS for bypass_switch (the same six) and SIGNOFF OPEN for
-penrix (112 of 113 spec items, the open one bound_s21_high as listed in
-signoff/pending; 7 of 7 faults). Its lock check was not applicable, because
-that clone stood where no ../shared/lock was; `signoff lock` in the
-project's checkout at the same commit printed LOCK PASS. The run before it,
-at commit 3491eef with the same benches and circuits, took 16.4 min and
-95.0 CPU minutes with the lock check passed, and the runs at 2bbdecc and
-b0d05f0 took 16.4 min and 94.8 CPU minutes, and 17.8 min and 102.7 CPU
-minutes.
+A clean clone's `.ci/run` with an empty HOME, beside the project so that
+../shared is found, at commit 1899b9c on this 8-core machine (later commits
+change only README), exited 0 in 21.4 min of wall time (1282 s) and 119.3
+CPU minutes (7155 s, user and system of every child process, as .ci/run
+prints them), against the budget of 25 minutes and 150 CPU minutes with the
+sequencer. It passed 267 tests and ended with SIGNOFF PASS for penrix_core
+(lock, lef, pex, lvs, drc, spec and faults, 7 passed), SIGNOFF PASS for
+bypass_switch (the same seven) and SIGNOFF OPEN for penrix (lock passed;
+112 of 113 spec items, the open one bound_s21_high as listed in
+signoff/pending; 7 of 7 faults). The runs before it with the same benches
+and circuits, at commits 3491eef, 2bbdecc and b0d05f0, took 16.4 min and
+95.0 CPU minutes, 16.4 min and 94.8 CPU minutes, and 17.8 min and 102.7
+CPU minutes.
 
-Between 3491eef and 323296d only documents, the pending list's words and
-the crossing page's generator changed, and the benches took 3 to 41%
-longer (bypass 842 against 816 s, twotone 2196 against 1918 s, model 839
-against 626 s), so the difference is the machine's; a single run's time is
-no margin. The run
-before the sequencer, at commit 6e0fcd6, took 21.6 min and 123.4 CPU
-minutes for less work. The sequencer adds little: its flow runs once beside
-the tests for the routed netlist and once as the flow bench, which also
-shows that the two runs route the same netlist, the four Icarus benches
-take about a second, and mode_switch takes 639 s in six runs.
+Between 3491eef and 1899b9c only documents, the pending list's words and
+the crossing page's generator changed, and the benches of more than 20 s
+took 10 to 38% longer (bypass 909 against 816 s, twotone 2643 against
+1918 s, model 864 against 626 s), so the difference is the machine's; a
+single run's time is no margin. The run before the sequencer, at commit
+6e0fcd6, took 21.6 min and 123.4 CPU minutes for less work. The sequencer
+adds little: its flow runs once beside the tests for the routed netlist and
+once as the flow bench, which also shows that the two runs route the same
+netlist, the four Icarus benches take about a second, and mode_switch takes
+661 s in six runs.
 
-The table below is what .ci/run printed at 323296d (scripts/bench_cpu.py).
+The table below is what .ci/run printed at 1899b9c (scripts/bench_cpu.py).
 signoff records no CPU time for a run, so each figure is the wall time of a
 single-threaded ngspice run, from the creation of its logs to their last
 write, which is its CPU time when it has a core to itself and an upper bound
@@ -375,29 +373,29 @@ otherwise. "faults" counts the reruns of the planted faults.
 | configuration | bench | runs | corners s | at values s | samples s | faults s | total s | total min |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | bypass_switch | switch_loss | 5 | 1 |  |  |  | 1 | 0.0 |
-| penrix | agreement | 1 | 175 |  |  |  | 175 | 2.9 |
-| penrix | bypass | 5 | 842 |  |  |  | 842 | 14.0 |
-| penrix | core_dc | 30 | 17 |  | 61 | 21 | 99 | 1.7 |
-| penrix | flow | 1 | 44 |  |  |  | 44 | 0.7 |
-| penrix | function | 5 | 198 |  |  |  | 198 | 3.3 |
-| penrix | headroom | 5 | 9 |  |  |  | 9 | 0.1 |
-| penrix | isolation | 5 | 27 |  |  |  | 27 | 0.4 |
-| penrix | mode_switch | 6 | 472 | 167 |  |  | 639 | 10.6 |
-| penrix | model | 30 | 224 |  | 365 | 251 | 839 | 14.0 |
-| penrix | noise | 15 | 15 | 10 |  | 13 | 38 | 0.6 |
+| penrix | agreement | 1 | 193 |  |  |  | 193 | 3.2 |
+| penrix | bypass | 5 | 909 |  |  |  | 909 | 15.2 |
+| penrix | core_dc | 30 | 17 |  | 73 | 15 | 106 | 1.8 |
+| penrix | flow | 1 | 46 |  |  |  | 46 | 0.8 |
+| penrix | function | 5 | 195 |  |  |  | 195 | 3.3 |
+| penrix | headroom | 5 | 10 |  |  |  | 10 | 0.2 |
+| penrix | isolation | 5 | 34 |  |  |  | 34 | 0.6 |
+| penrix | mode_switch | 6 | 493 | 168 |  |  | 661 | 11.0 |
+| penrix | model | 30 | 214 |  | 375 | 275 | 864 | 14.4 |
+| penrix | noise | 15 | 13 | 10 |  | 13 | 35 | 0.6 |
 | penrix | seq_bench | 2 | 0 |  |  | 0 | 1 | 0.0 |
 | penrix | seq_bench_gate | 1 | 0 |  |  |  | 0 | 0.0 |
 | penrix | seq_reset | 1 | 0 |  |  |  | 0 | 0.0 |
 | penrix | seq_reset_gate | 1 | 0 |  |  |  | 0 | 0.0 |
-| penrix | servo_loop | 5 | 12 |  |  |  | 12 | 0.2 |
-| penrix | sparam | 30 | 24 | 36 |  | 9 | 69 | 1.2 |
-| penrix | startup | 35 | 159 | 156 | 645 | 89 | 1049 | 17.5 |
-| penrix | supply | 5 | 9 |  |  |  | 9 | 0.2 |
-| penrix | twotone | 25 | 728 |  | 1468 |  | 2196 | 36.6 |
-| penrix | wake | 5 | 24 |  |  |  | 24 | 0.4 |
+| penrix | servo_loop | 5 | 13 |  |  |  | 13 | 0.2 |
+| penrix | sparam | 30 | 21 | 40 |  | 8 | 69 | 1.1 |
+| penrix | startup | 35 | 163 | 171 | 669 | 78 | 1080 | 18.0 |
+| penrix | supply | 5 | 8 |  |  |  | 8 | 0.1 |
+| penrix | twotone | 25 | 789 |  | 1854 |  | 2643 | 44.0 |
+| penrix | wake | 5 | 29 |  |  |  | 29 | 0.5 |
 | penrix | zin | 5 | 19 |  |  |  | 19 | 0.3 |
-| penrix_core | core_startup | 5 | 55 |  |  |  | 55 | 0.9 |
-| all |  | 228 |  |  |  |  | 6345 | 105.7 |
+| penrix_core | core_startup | 5 | 48 |  |  |  | 48 | 0.8 |
+| all |  | 228 |  |  |  |  | 6965 | 116.1 |
 
 ## Commands
 
